@@ -1,0 +1,52 @@
+#!/usr/bin/env python3
+"""Read access, clock edge to the last crossing of Q through VDD/2, from access.txt."""
+
+import stimulus
+import waves
+from waves import WaveError
+
+NS = 1e-9
+
+
+def access_times(table, cycles, vdd):
+    """Settling time of every bit in every read; a read that returns wrong data fails."""
+    memory = {}
+    shown = None
+    times = []
+    for n, cycle in enumerate(cycles):
+        if cycle.enable and cycle.write:
+            memory[cycle.address] = cycle.data
+            continue
+        if not cycle.enable:
+            continue
+        edge = stimulus.edge_ns(n) * NS
+        clock = waves.crossings(table.time, table["v(clk)"], vdd / 2, edge - NS, edge + NS, 1)
+        if len(clock) != 1:
+            raise WaveError(f"cycle {n}: {len(clock)} clock edges near {edge / NS:.3f} ns")
+        sample = stimulus.sample_ns(n + 1) * NS
+        word = memory[cycle.address]
+        for bit in range(stimulus.BITS):
+            name = f"v(q{bit})"
+            value = (word >> bit) & 1
+            if (table.at(name, sample) > vdd / 2) != bool(value):
+                raise WaveError(f"cycle {n}: Q{bit} reads {1 - value}, not {value}")
+            passes = waves.crossings(table.time, table[name], vdd / 2, clock[0], sample)
+            if shown is not None and ((shown >> bit) & 1) != value and not passes:
+                raise WaveError(f"cycle {n}: Q{bit} changes with no crossing")
+            if passes:
+                times.append(passes[-1] - clock[0])
+        shown = word
+    if not times:
+        raise WaveError("no read moved Q")
+    return times
+
+
+def compute(table=None, cycles=None, vdd=None):
+    cycles = stimulus.access_pattern() if cycles is None else cycles
+    vdd = waves.supply() if vdd is None else vdd
+    table = waves.read_table(waves.run_folder() / "access.txt") if table is None else table
+    return {"t_access_ns": max(access_times(table, cycles, vdd)) / NS}
+
+
+if __name__ == "__main__":
+    waves.main(compute)

@@ -1,0 +1,120 @@
+* Kensel cell: half-select noise margin during a write, static and transient
+
+VDD vdd 0 {vdd}
+.csparam supply = {vdd}
+
+* row half-selected (a read) and column half-selected in a write 0 and a write 1
+Vrow_wl row_wl_src 0 {vdd}
+Rrow_wl row_wl_src row_wl 1k
+Vrow_wwl row_wwl_src 0 0
+Rrow_wwl row_wwl_src row_wwl 1k
+Vrow_wwlb row_wwlb_src 0 0
+Rrow_wwlb row_wwlb_src row_wwlb 1k
+Vrow_vvss row_vvss_src 0 0
+Rrow_vvss row_vvss_src row_vvss 1k
+Vrow_rbl row_rbl_src 0 {vdd}
+Rrow_rbl row_rbl_src row_rbl 1k
+XROW row_wl row_wwl row_wwlb row_vvss row_rbl vdd 0 kensel_bitcell
+Vwrite0_wl write0_wl_src 0 0
+Rwrite0_wl write0_wl_src write0_wl 1k
+Vwrite0_wwl write0_wwl_src 0 0
+Rwrite0_wwl write0_wwl_src write0_wwl 1k
+Vwrite0_wwlb write0_wwlb_src 0 {vdd}
+Rwrite0_wwlb write0_wwlb_src write0_wwlb 1k
+Vwrite0_vvss write0_vvss_src 0 0
+Rwrite0_vvss write0_vvss_src write0_vvss 1k
+Vwrite0_rbl write0_rbl_src 0 0
+Rwrite0_rbl write0_rbl_src write0_rbl 1k
+XWRITE0 write0_wl write0_wwl write0_wwlb write0_vvss write0_rbl vdd 0 kensel_bitcell
+Vwrite1_wl write1_wl_src 0 0
+Rwrite1_wl write1_wl_src write1_wl 1k
+Vwrite1_wwl write1_wwl_src 0 {vdd}
+Rwrite1_wwl write1_wwl_src write1_wwl 1k
+Vwrite1_wwlb write1_wwlb_src 0 0
+Rwrite1_wwlb write1_wwlb_src write1_wwlb 1k
+Vwrite1_vvss write1_vvss_src 0 {vdd}
+Rwrite1_vvss write1_vvss_src write1_vvss 1k
+Vwrite1_rbl write1_rbl_src 0 0
+Rwrite1_rbl write1_rbl_src write1_rbl 1k
+XWRITE1 write1_wl write1_wwl write1_wwlb write1_vvss write1_rbl vdd 0 kensel_bitcell
+
+* column half-selected cells: row 1 holds 1 with X at 0, row 2 holds 1 with X at VDD
+XCOL wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wwl wwlb vvssb preb rbl so vdd 0 kensel_column
+XDRV wsel d wwlen wlen wwl wwlb vvssb rbl vdd 0 kensel_coldrv
+VWL0 wl0_src 0 pwl(0n 0 6.9n 0 7.1n {vdd} 15.2n {vdd} 15.4n 0 26.9n 0 27.1n {vdd} 35.2n {vdd} 35.4n 0)
+RWL0 wl0_src wl0 1k
+VWSEL wsel_src 0 pwl(0n 0 5.6n 0 5.8n {vdd})
+RWSEL wsel_src wsel 1k
+VD d_src 0 pwl(0n 0 25.6n 0 25.8n {vdd})
+RD d_src d 1k
+VWLEN wlen_src 0 pwl(0n 0 6.6n 0 6.8n {vdd} 15n {vdd} 15.2n 0 26.6n 0 26.8n {vdd} 35n {vdd} 35.2n 0)
+RWLEN wlen_src wlen 1k
+VWWLEN wwlen_src 0 pwl(0n 0 7.2n 0 7.4n {vdd} 15n {vdd} 15.2n 0 27.2n 0 27.4n {vdd} 35n {vdd} 35.2n 0)
+RWWLEN wwlen_src wwlen 1k
+VPREB preb_src 0 pwl(0n 0 5.1n 0 5.3n {vdd} 15.6n {vdd} 15.8n 0 25.1n 0 25.3n {vdd} 35.6n {vdd} 35.8n 0)
+RPREB preb_src preb 1k
+.ic v(xcol.xcell0.q)={vdd} v(xcol.xcell0.qb)=0
+.ic v(xcol.xcell1.q)={vdd} v(xcol.xcell1.qb)=0 v(xcol.xcell1.x)=0
+.ic v(xcol.xcell2.q)={vdd} v(xcol.xcell2.qb)=0 v(xcol.xcell2.x)={vdd}
+.ic v(xcol.xcell3.q)=0 v(xcol.xcell3.qb)={vdd}
+.ic v(xcol.xcell4.q)=0 v(xcol.xcell4.qb)={vdd}
+.ic v(xcol.xcell5.q)=0 v(xcol.xcell5.qb)={vdd}
+.ic v(xcol.xcell6.q)=0 v(xcol.xcell6.qb)={vdd}
+.ic v(xcol.xcell7.q)=0 v(xcol.xcell7.qb)={vdd}
+.ic v(xcol.xcell8.q)=0 v(xcol.xcell8.qb)={vdd}
+.ic v(xcol.xcell9.q)=0 v(xcol.xcell9.qb)={vdd}
+.ic v(xcol.xcell10.q)=0 v(xcol.xcell10.qb)={vdd}
+.ic v(xcol.xcell11.q)=0 v(xcol.xcell11.qb)={vdd}
+.ic v(xcol.xcell12.q)=0 v(xcol.xcell12.qb)={vdd}
+.ic v(xcol.xcell13.q)=0 v(xcol.xcell13.qb)={vdd}
+.ic v(xcol.xcell14.q)=0 v(xcol.xcell14.qb)={vdd}
+.ic v(xcol.xcell15.q)=0 v(xcol.xcell15.qb)={vdd}
+
+* forcing for the transfer curves, open outside the sweeps
+VFQ fq 0 0
+VFQB fqb 0 0
+RFQ0 fq xrow.q 1e12
+RFQ1 fq xwrite0.q 1e12
+RFQ2 fq xwrite1.q 1e12
+RFQ3 fq xcol.xcell1.q 1e12
+RFQB0 fqb xrow.qb 1e12
+RFQB1 fqb xwrite0.qb 1e12
+RFQB2 fqb xwrite1.qb 1e12
+RFQB3 fqb xcol.xcell2.qb 1e12
+
+.options klu
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* Q of each cell against its forced QB
+alter RFQB0 = 1m
+alter RFQB1 = 1m
+alter RFQB2 = 1m
+alter RFQB3 = 1m
+dc VFQB 0 $&supply 5m
+wrdata snm_qb.txt v(xrow.q) v(xwrite0.q) v(xwrite1.q) v(xcol.xcell2.q)
+alter RFQB0 = 1e12
+alter RFQB1 = 1e12
+alter RFQB2 = 1e12
+alter RFQB3 = 1e12
+
+* QB of each cell against its forced Q
+alter RFQ0 = 1m
+alter RFQ1 = 1m
+alter RFQ2 = 1m
+alter RFQ3 = 1m
+dc VFQ 0 $&supply 5m
+wrdata snm_q.txt v(xrow.qb) v(xwrite0.qb) v(xwrite1.qb) v(xcol.xcell1.qb)
+alter RFQ0 = 1e12
+alter RFQ1 = 1e12
+alter RFQ2 = 1e12
+alter RFQ3 = 1e12
+
+* write 0, then write 1, into row 0
+tran 0.05n 45n
+wrdata snm_tran.txt v(xcol.xcell1.q) v(xcol.xcell2.qb)
+.endc
+
+.end

@@ -1,0 +1,69 @@
+"""The committed generated files equal what their generators write now."""
+
+import sys
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tools"))
+
+import make_macro  # noqa: E402
+import stimulus  # noqa: E402
+
+
+class GeneratedTest(unittest.TestCase):
+    def test_macro_netlist(self):
+        self.assertEqual((ROOT / "spice" / "kensel_macro.spice").read_text(), make_macro.macro())
+
+    def test_stimulus(self):
+        for name, text in stimulus.stimulus_files().items():
+            with self.subTest(name=name):
+                self.assertEqual((ROOT / "benches" / "stimulus" / f"{name}.inc").read_text(), text)
+
+    def test_every_read_follows_a_write(self):
+        for pattern in (stimulus.macro_pattern(), stimulus.access_pattern()):
+            self.assertTrue(stimulus.expected_outputs(pattern))
+        with self.assertRaises(ValueError):
+            stimulus.expected_outputs([stimulus.read(3)])
+
+
+class PatternTest(unittest.TestCase):
+    def test_checkerboard_words_are_uniform(self):
+        for address in range(stimulus.WORDS):
+            self.assertIn(stimulus.checkerboard_word(address), (0, stimulus.ALL_ONES))
+        self.assertNotEqual(stimulus.checkerboard_word(0), stimulus.checkerboard_word(1))
+        self.assertNotEqual(stimulus.checkerboard_word(0), stimulus.checkerboard_word(4))
+
+    def test_inverse_writes_rotate_and_carry_both_values(self):
+        positions = [stimulus.inverse_position(row) for row in range(stimulus.ROWS)]
+        self.assertEqual(sorted(set(positions)), [0, 1, 2, 3])
+        values = {stimulus.ALL_ONES ^ stimulus.checkerboard_word(4 * row + p) for row, p in enumerate(positions)}
+        self.assertEqual(values, {0, stimulus.ALL_ONES})
+
+    def test_single_bit_words_are_written_and_read(self):
+        cycles = stimulus.macro_pattern()
+        written = {c.data for c in cycles if c.enable and c.write}
+        for bit in range(stimulus.BITS):
+            self.assertIn(1 << bit, written)
+            self.assertIn(stimulus.ALL_ONES ^ (1 << bit), written)
+
+    def test_scrambled_pin_is_valid_only_in_its_window(self):
+        points = stimulus.pwl_points([1, 1, 0], scramble=True)
+
+        def level(t):
+            last = 0
+            for time, value in points:
+                if time <= t:
+                    last = value
+            return last
+
+        for n, value in enumerate([1, 1, 0]):
+            edge = stimulus.edge_ns(n)
+            self.assertEqual(level(edge - stimulus.SETUP_NS + 0.01), value)
+            self.assertEqual(level(edge + stimulus.HOLD_NS - 0.01), value)
+            self.assertEqual(level(edge + stimulus.HOLD_NS + stimulus.EDGE_NS + 0.01), 1 - value)
+
+
+if __name__ == "__main__":
+    unittest.main()

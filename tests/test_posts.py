@@ -1,0 +1,338 @@
+"""Known-answer tests of the bench posts, on synthetic waveforms."""
+
+import math
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import post_access  # noqa: E402
+import post_droop  # noqa: E402
+import post_macro  # noqa: E402
+import post_power  # noqa: E402
+import post_snm  # noqa: E402
+import post_standby  # noqa: E402
+import post_wm  # noqa: E402
+import stimulus  # noqa: E402
+import waves  # noqa: E402
+from stimulus import idle, read, write  # noqa: E402
+from waves import WaveError, Waves  # noqa: E402
+
+NS = 1e-9
+VDD = 1.8
+
+
+def steps(points, stop):
+    """Piecewise-linear waveform from (time in ns, level) corners, 0.1 ns edges, as (times, values)."""
+    times, values = [0.0], [points[0][1]]
+    for t, level in points[1:]:
+        times += [t * NS, (t + 0.1) * NS]
+        values += [values[-1], level]
+    times.append(stop * NS)
+    values.append(values[-1])
+    return times, values
+
+
+def table(stop, signals):
+    """A Waves table on a common 0.05 ns grid from {name: [(ns, level), ...]}."""
+    grid = [k * 0.05 * NS for k in range(int(stop / 0.05) + 1)]
+    names, columns = ["time"], [grid]
+    for name, points in signals.items():
+        times, values = steps(points, stop)
+        names.append(name)
+        columns.append([waves.value_at(times, values, t) for t in grid])
+    return Waves(names, columns)
+
+
+def clock(count):
+    points = [(0.0, 0.0)]
+    for n in range(count + 1):
+        points += [(stimulus.edge_ns(n) - 0.05, VDD), (stimulus.edge_ns(n) + 9.95, 0.0)]
+    return points
+
+
+def write_file(folder, name, names, rows):
+    lines = [" ".join(names)] + [" ".join(f"{v:.6e}" for v in row) for row in rows]
+    (Path(folder) / name).write_text("\n".join(lines) + "\n")
+
+
+class WavesTest(unittest.TestCase):
+    def test_reads_a_table(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_file(folder, "t.txt", ["time", "v(a)"], [(0, 0), (1e-9, 1), (2e-9, 2)])
+            result = waves.read_table(Path(folder) / "t.txt")
+            self.assertEqual(result["v(a)"], [0, 1, 2])
+            self.assertAlmostEqual(result.at("v(a)", 1.5e-9), 1.5)
+
+    def test_missing_and_garbled_tables_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(WaveError):
+                waves.read_table(Path(folder) / "absent.txt")
+            (Path(folder) / "bad.txt").write_text("time v(a)\n0 0\n1e-9 x\n2e-9 2\n")
+            with self.assertRaises(WaveError):
+                waves.read_table(Path(folder) / "bad.txt")
+            (Path(folder) / "short.txt").write_text("time v(a)\n0 0\n1e-9\n2e-9 2\n")
+            with self.assertRaises(WaveError):
+                waves.read_table(Path(folder) / "short.txt")
+            write_file(folder, "t.txt", ["time", "v(a)"], [(0, 0), (1e-9, 1), (2e-9, 2)])
+            with self.assertRaises(WaveError):
+                waves.read_table(Path(folder) / "t.txt")["v(b)"]
+
+    def test_crossings_keep_direction(self):
+        times = [k * 0.1 for k in range(101)]
+        values = [math.sin(2 * math.pi * t / 5) for t in times]
+        rising = waves.crossings(times, values, 0.5, direction=1)
+        falling = waves.crossings(times, values, 0.5, direction=-1)
+        self.assertAlmostEqual(rising[0], 5 / 12, places=2)
+        self.assertAlmostEqual(falling[0], 25 / 12, places=2)
+        self.assertEqual(len(rising), 2)
+
+    def test_average_of_a_known_signal(self):
+        times = [0.0, 1.0, 2.0, 3.0, 4.0]
+        values = [0.0, 2.0, 2.0, 2.0, 0.0]
+        self.assertAlmostEqual(waves.average(times, values, 1.0, 3.0), 2.0)
+        self.assertAlmostEqual(waves.average(times, values, 0.0, 4.0), 1.5)
+
+
+class MacroTest(unittest.TestCase):
+    cycles = [idle(), write(0, 0b0101), write(5, 0b1111), read(0), read(5), idle(), read(0)]
+
+    def outputs(self, flipped=None):
+        signals = {}
+        shown = dict(stimulus.expected_outputs(self.cycles))
+        for bit in range(4):
+            points = [(0.0, 0.0)]
+            for edge, word in sorted(shown.items()):
+                level = VDD * ((word >> bit) & 1)
+                if flipped == (edge, bit):
+                    level = VDD - level
+                points.append((stimulus.edge_ns(edge - 1) + 3.0, level))
+            signals[f"v(q{bit})"] = points
+        return signals
+
+    def write_lines(self, leads_ns):
+        """VVSS settles 1.0 ns after each write's edge; the write line rises lead later."""
+        signals = {}
+        writes = [(n, c) for n, c in enumerate(self.cycles) if c.enable and c.write]
+        for column in range(16):
+            vvss, wwl, wwlb = [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)]
+            for (n, cycle), lead in zip(writes, leads_ns):
+                edge = stimulus.edge_ns(n)
+                bit = column // 4
+                if stimulus.word_position(cycle.address) != column % 4:
+                    continue
+                one = (cycle.data >> bit) & 1
+                vvss.append((edge + 0.9, VDD * one))
+                line = wwl if one else wwlb
+                line += [(edge + 1.0 + lead, VDD), (edge + 10.0, 0.0)]
+            signals[f"v(xmacro.xcol{column}.vvss)"] = vvss
+            signals[f"v(xmacro.wwl{column})"] = wwl
+            signals[f"v(xmacro.wwlb{column})"] = wwlb
+        return signals
+
+    def run_post(self, flipped=None, leads=(1.0, 1.0)):
+        stop = stimulus.stop_ns(self.cycles, 0.5)
+        signals = {"v(clk)": clock(len(self.cycles)), **self.outputs(flipped), **self.write_lines(leads)}
+        return post_macro.compute(table(stop, signals), self.cycles, VDD)
+
+    def test_clean_pattern_has_no_error(self):
+        self.assertEqual(self.run_post()["errors"], 0)
+
+    def test_each_wrong_bit_counts(self):
+        self.assertEqual(self.run_post(flipped=(5, 2))["errors"], 1)
+        self.assertEqual(self.run_post(flipped=(6, 0))["errors"], 1)
+
+    def test_lead_is_the_least_in_either_order(self):
+        self.assertAlmostEqual(self.run_post(leads=(0.8, 1.6))["vvss_lead_ns"], 0.8, delta=0.06)
+        self.assertAlmostEqual(self.run_post(leads=(1.6, 0.8))["vvss_lead_ns"], 0.8, delta=0.06)
+
+    def test_late_vvss_gives_a_negative_lead(self):
+        self.assertLess(self.run_post(leads=(-0.5, 1.0))["vvss_lead_ns"], -0.3)
+
+    def test_missing_clock_edges_fail(self):
+        stop = stimulus.stop_ns(self.cycles, 0.5)
+        signals = {"v(clk)": clock(2), **self.outputs(), **self.write_lines((1.0, 1.0))}
+        with self.assertRaises(WaveError):
+            post_macro.compute(table(stop, signals), self.cycles, VDD)
+
+
+class AccessTest(unittest.TestCase):
+    cycles = [idle(), write(0, 0), write(1, 0b1111), read(0), read(1), read(0), idle()]
+
+    def outputs(self, delays_ns):
+        signals = {f"v(q{bit})": [(0.0, 0.0)] for bit in range(4)}
+        reads = [n for n, c in enumerate(self.cycles) if c.enable and not c.write]
+        for n, delay in zip(reads, delays_ns):
+            word = {0: 0, 1: 0b1111}[self.cycles[n].address]
+            for bit in range(4):
+                signals[f"v(q{bit})"].append((stimulus.edge_ns(n) + delay - 0.05, VDD * ((word >> bit) & 1)))
+        return signals
+
+    def run_post(self, delays_ns):
+        stop = stimulus.stop_ns(self.cycles, 0.5)
+        return post_access.compute(table(stop, {"v(clk)": clock(len(self.cycles)), **self.outputs(delays_ns)}),
+                                   self.cycles, VDD)["t_access_ns"]
+
+    def test_slowest_read_in_either_order(self):
+        self.assertAlmostEqual(self.run_post((2.0, 3.0, 2.0)), 3.0, delta=0.06)
+        self.assertAlmostEqual(self.run_post((2.0, 2.0, 3.0)), 3.0, delta=0.06)
+
+    def test_wrong_data_fails(self):
+        stop = stimulus.stop_ns(self.cycles, 0.5)
+        signals = {"v(clk)": clock(len(self.cycles)), **self.outputs((2.0, 2.0, 2.0))}
+        signals["v(q2)"] = [(0.0, 0.0)]
+        with self.assertRaises(WaveError):
+            post_access.compute(table(stop, signals), self.cycles, VDD)
+
+
+class DroopTest(unittest.TestCase):
+    def run_post(self, dips_mv, dip_at_ns=4.0):
+        cycles = stimulus.droop_pattern()
+        n = 3
+        edge = stimulus.edge_ns(n)
+        signals = {"v(clk)": clock(len(cycles)),
+                   f"v(xmacro.wl{stimulus.DROOP_ROW})": [(0.0, 0.0), (edge + 2.0, VDD), (edge + 10.2, 0.0)],
+                   "v(xmacro.rlat)": [(0.0, 0.0), (edge + 1.8, VDD), (edge + 10.0, 0.0)]}
+        for bit, dip in enumerate(dips_mv):
+            column = 4 * bit + stimulus.DROOP_POSITION
+            signals[f"v(xmacro.rbl{column})"] = [(0.0, VDD), (edge + dip_at_ns, VDD - dip / 1000),
+                                                 (edge + dip_at_ns + 1.0, VDD)]
+        return post_droop.compute(table(stimulus.stop_ns(cycles, 0.5), signals), VDD)["droop_mv"]
+
+    def test_worst_column_in_either_order(self):
+        self.assertAlmostEqual(self.run_post((40, 120, 60, 80)), 120, delta=1)
+        self.assertAlmostEqual(self.run_post((120, 40, 80, 60)), 120, delta=1)
+
+    def test_dip_outside_the_window_is_not_counted(self):
+        self.assertAlmostEqual(self.run_post((90, 90, 90, 90), dip_at_ns=0.5), 0, delta=1)
+
+
+class StandbyTest(unittest.TestCase):
+    cycles = [idle(), read(0), stimulus.stopped(), *[stimulus.stopped()] * 6, write(0, 15), idle(),
+              *[stimulus.stopped()] * 7]
+
+    def run_post(self, first_ua, second_ua, clock_in_window=False):
+        (a, b), (c, d) = stimulus.standby_windows(self.cycles)
+        stop = stimulus.stop_ns(self.cycles)
+        current = [(0.0, -50e-6), (stimulus.edge_ns(a) - 1, -first_ua * 1e-6),
+                   (stimulus.edge_ns(b), -50e-6), (stimulus.edge_ns(c) - 1, -second_ua * 1e-6)]
+        edges = [(0.0, 0.0)]
+        for n, cycle in enumerate(self.cycles):
+            if cycle.clocked or (clock_in_window and n == c + 1):
+                edges += [(stimulus.edge_ns(n), VDD), (stimulus.edge_ns(n) + 10, 0.0)]
+        return post_standby.compute(table(stop, {"v(clk)": edges, "i(vdd)": current}),
+                                    self.cycles, VDD)["i_standby_ua"]
+
+    def test_larger_array_current_in_either_order(self):
+        self.assertAlmostEqual(self.run_post(2.0, 3.0), 3.0, places=6)
+        self.assertAlmostEqual(self.run_post(3.0, 2.0), 3.0, places=6)
+
+    def test_current_of_the_wrong_sign_fails(self):
+        with self.assertRaises(WaveError):
+            self.run_post(-2.0, 3.0)
+
+    def test_a_moving_clock_fails(self):
+        with self.assertRaises(WaveError):
+            self.run_post(2.0, 3.0, clock_in_window=True)
+
+
+class PowerTest(unittest.TestCase):
+    def test_known_current_gives_known_power(self):
+        count = stimulus.POWER_FIRST_CYCLE + stimulus.POWER_CYCLES + 1
+        signals = {"v(clk)": clock(count), "i(vdd)": [(0.0, -100e-6)]}
+        power = post_power.compute(table(stimulus.edge_ns(count) + 1, signals), VDD)["p_avg_uw"]
+        self.assertAlmostEqual(power, 180.0, places=3)
+
+
+class WriteMarginTest(unittest.TestCase):
+    def run_post(self, flip_one, flip_zero):
+        """WL ramps 0 to VDD over 10-110 ns and 140-240 ns; Q flips where WL reaches the given level."""
+        t_one = 10 + 100 * flip_one / VDD
+        t_zero = 140 + 100 * flip_zero / VDD
+        ramp = [(0.0, 0.0)] + [(10 + k, VDD * k / 100) for k in range(1, 101)] + [(119.9, 0.0)]
+        ramp += [(140 + k, VDD * k / 100) for k in range(1, 101)]
+        signals = {"v(wl)": ramp, "v(xcell.q)": [(0.0, 0.0), (t_one, VDD), (t_zero, 0.0)]}
+        return post_wm.compute(table(241, signals), VDD)["wm_mv"]
+
+    def test_worse_write_in_either_order(self):
+        self.assertAlmostEqual(self.run_post(1.2, 1.0), 600, delta=25)
+        self.assertAlmostEqual(self.run_post(1.0, 1.2), 600, delta=25)
+
+    def test_no_flip_fails(self):
+        signals = {"v(wl)": [(0.0, 0.0), (10.0, VDD)], "v(xcell.q)": [(0.0, 0.0)]}
+        with self.assertRaises(WaveError):
+            post_wm.compute(table(241, signals), VDD)
+
+
+def step_curve(trip_level, vdd=1.0, points=1001):
+    """A sharp inverter: output VDD below the trip, 0 above, over a 1 mV transition."""
+    sweep = [vdd * k / (points - 1) for k in range(points)]
+    return sweep, [vdd * min(1.0, max(0.0, (trip_level + 0.0005 - s) / 0.001)) for s in sweep]
+
+
+class NoiseMarginTest(unittest.TestCase):
+    def test_ideal_inverters_give_half_the_supply(self):
+        sweep, out = step_curve(0.5)
+        snm = post_snm.butterfly_snm(list(zip(out, sweep)), list(zip(sweep, out)), 1.0)
+        self.assertAlmostEqual(snm, 0.5, delta=0.005)
+
+    def test_smaller_lobe_in_either_order(self):
+        sweep, out_one = step_curve(0.4)
+        _, out_two = step_curve(0.5)
+        snm = post_snm.butterfly_snm(list(zip(out_one, sweep)), list(zip(sweep, out_two)), 1.0)
+        self.assertAlmostEqual(snm, 0.4, delta=0.005)
+        sweep, out_one = step_curve(0.6)
+        snm = post_snm.butterfly_snm(list(zip(out_one, sweep)), list(zip(sweep, out_two)), 1.0)
+        self.assertAlmostEqual(snm, 0.4, delta=0.005)
+
+    def test_trip_of_a_linear_inverter(self):
+        sweep = [k / 100 for k in range(101)]
+        self.assertAlmostEqual(post_snm.trip(sweep, [1 - 1.5 * s for s in sweep]), 0.4, places=6)
+
+    def tables(self, dip_to, rise_to):
+        sweep, out = step_curve(VDD / 2, VDD)
+        forced_qb = Waves(["v-sweep"] + [f"v({c}.q)" for c in (*post_snm.STATIC_CELLS, post_snm.RISING_CELL)],
+                          [sweep] + [out] * 4)
+        forced_q = Waves(["v-sweep"] + [f"v({c}.qb)" for c in (*post_snm.STATIC_CELLS, post_snm.DIPPING_CELL)],
+                         [sweep] + [out] * 4)
+        transient = Waves(["time", f"v({post_snm.DIPPING_CELL}.q)", f"v({post_snm.RISING_CELL}.qb)"],
+                          [[0.0, 1e-9, 2e-9], [VDD, dip_to, VDD], [0.0, rise_to, 0.0]])
+        return forced_qb, forced_q, transient
+
+    def test_transient_margins_against_the_trip(self):
+        figures = post_snm.margins(*self.tables(1.3, 0.2), VDD)
+        self.assertAlmostEqual(figures["dip"], 1.3 - 0.9, delta=0.002)
+        self.assertAlmostEqual(figures["rise"], 0.9 - 0.2, delta=0.002)
+        self.assertAlmostEqual(figures["xrow"], 0.9, delta=0.01)
+
+    def test_least_margin_is_reported(self):
+        self.assertAlmostEqual(post_snm.compute(self.tables(1.1, 0.2), VDD)["hs_snm_mv"], 200, delta=2)
+        self.assertAlmostEqual(post_snm.compute(self.tables(1.6, 0.75), VDD)["hs_snm_mv"], 150, delta=2)
+
+
+class MissingInputTest(unittest.TestCase):
+    def test_every_post_fails_without_its_table(self):
+        with tempfile.TemporaryDirectory() as folder:
+            environment = dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_VDD="1.8")
+            for name in ("macro", "access", "droop", "snm", "wm", "standby", "power"):
+                result = subprocess.run([sys.executable, str(ROOT / "benches" / f"post_{name}.py")],
+                                        env=environment, capture_output=True, text=True)
+                self.assertNotEqual(result.returncode, 0, name)
+                self.assertNotIn(" = ", result.stdout, name)
+
+    def test_a_post_fails_without_the_supply(self):
+        with tempfile.TemporaryDirectory() as folder:
+            environment = {k: v for k, v in os.environ.items() if k != "SIGNOFF_VDD"}
+            environment["SIGNOFF_DIR"] = folder
+            result = subprocess.run([sys.executable, str(ROOT / "benches" / "post_power.py")],
+                                    env=environment, capture_output=True, text=True)
+            self.assertNotEqual(result.returncode, 0)
+
+
+if __name__ == "__main__":
+    unittest.main()

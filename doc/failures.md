@@ -1,0 +1,69 @@
+# Design failures
+
+Each entry is a point where a block or bench did not do what it should, with its cause and the fix.
+
+## X too large against the storage nodes
+
+The first cell had minimum inverters (nfet 0.55/0.15, pfet 0.42/0.15), M7 at 1.0 um and a contacted X diffusion. An AC probe at 50 GHz gave C_X of 1.53 fF against C_Q of 2.26 fF, a ratio of 0.68 where the column half-select case needs 0.35 or less. Most of C_X is gate overlap of the four devices on X (1.09 fF with no junction at all), so shrinking the diffusion alone could not get there.
+
+Fix: longer inverter channels (nfet 0.64/0.3, pfet 0.42/0.6) raise C_Q to 4.25 fF, M7 goes to 0.84 um, and X becomes one uncontacted island of 0.2 um2. The ratio is now 0.31 at tt. The weaker pull-up also eases the write: the write margin at ss, 1.62 V, -40 C went from 606 mV to 690 mV at the typical device.
+
+## Sense trip below the planned 0.65 VDD
+
+The skewed inverter was planned to trip near 0.65 VDD. A DC sweep gave 0.51 VDD at tt with a 4:1 ratio, and neither a longer nfet nor a wider pfet moved it past 0.54 VDD (0.60 at ff). A CMOS inverter cannot trip above VDD less the pfet threshold, and that threshold is large on `pfet_01v8`.
+
+Fix: none in the circuit. The stage keeps a strong pfet and a long nfet, and the read access budget takes the extra RBL swing.
+
+## Sense pfet leaking in standby
+
+At ff and 85 C a `pfet_01v8` of l=0.15 leaks about 57 nA/um with full VDD across it, against 0.13 nA/um at l=0.2. The sense pfet (1.68/0.15) is off in standby, with RBL precharged, and would have cost about 1.3 uA over 16 columns.
+
+Fix: the sense pfet is drawn at l=0.2. Its trip falls from 0.53 to 0.48 VDD at tt.
+
+## VVSS sagging in a write 1
+
+With a 2 um pull-up in the VVSS driver, VVSS fell 270 to 318 mV in a write 1. From the rise of WL until the cell flips, the written cell's M8 conducts with full gate drive into X and on through M7 to the grounded RBL, about 250 to 300 uA.
+
+Fix: the VVSS pull-up is 7 um wide, and the RBL pull-down 3 um, so VVSS now falls 60 to 103 mV. The NAND driving VVSSB was widened to 2.5 um so that VVSS still settles by 0.95 ns at ss.
+
+## Periphery leaking 6.7 uA in standby
+
+The first full standby run at ff gave 6.55 uA against the 5 uA limit. A run with one supply for each block put 5.3 uA in the control and 1.3 uA in the row decoder, and 4 nA in the whole array. Every pfet of the control, and most of the decoder's, had l=0.15, which leaks about 44 to 57 nA/um at ff and 85 C with the clock stopped.
+
+Fix: every pfet outside the cell is at l=0.18 or longer (0.15 nA/um). Standby at ff fell to 0.25 uA. The pfets lose 12% of their drive at ff and 25% at ss, so at ss the flip-flop outputs now settle at 0.71 ns, WLEN rises at 1.75 ns, WWLEN at 2.75 ns and WL 0.35 ns after WLEN, later than the plan's budgets. The order of events holds at every corner.
+
+## Preset array lost in a supply ramp
+
+The droop, standby and power benches preset the array with `.ic` and also ramped VDD from 0. At time 0 the preset nodes sat at VDD above a supply of 0 V, so the cells lost their state in the ramp, and the standby run crawled for 17 minutes.
+
+Fix: those benches start with VDD already up; only `macro` ramps the supply, and it writes every word before reading it.
+
+## Control: WSEL late and glitching
+
+The first control cut settled WSEL at 1.1 ns at ss behind a NOR2 with series pfets, and WSEL could pulse in an idle cycle because the inverted address bit arrived a stage before the registered CE fell.
+
+Fix: WSEL is a NAND4 and an inverter with a faster clock buffer; A0 and A1 use a flip-flop whose master writes both slave nodes, and the early CE output holds WSEL low with an extra nfet.
+
+## Control: WWLEN too close to WLEN at ff
+
+Short-channel delay stages spread about 2.0 times from ss to ff, which left only 0.28 ns between WLEN and WWLEN at ff.
+
+Fix: the gap is set by two long-channel stages (l=0.9), which spread 1.83 times; the gap is 0.55 ns at ff and 1.0 ns at ss.
+
+## Row decoder and read mux too slow
+
+The first decoder took 0.50 ns from WLEN to WL at ss behind a NOR3 with three series pfets, and the first read mux took 0.58 ns through five stages.
+
+Fix: the decoder has two WLEN buffers, one of them skewed, and a pull-up shared by the four rows of a group; the mux is three stages of tristate inverters onto a latch node.
+
+## Standby bench out of memory
+
+The first standby bench held two macros, one cleared to 0 and one set to 1. An ngspice run needs about 1 MB for each kit transistor, so that deck took 5.5 GB, and beside five `macro` runs of 2.8 GB each it was killed for lack of memory.
+
+Fix: one macro whose array starts at 0 and is then written to 1111 word by word, with the clock stopped after each state; `make test` sets the number of parallel runs from the free memory.
+
+## Trapezoidal ringing in the standby current
+
+With steps of up to 1 ns in the idle macro, the supply current rang by 10 to 35 uA from one time point to the next, and its average over the clock stop came out at -15 nA at tt. The post refuses a negative current, so the run failed rather than report it.
+
+Fix: the standby deck integrates with Gear's method, which gives a smooth current of 8 to 24 nA at tt, and its windows end before the inputs move for the next clocked cycle.
