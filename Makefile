@@ -26,7 +26,7 @@ unit:
 
 signoff: generated
 	@status=0; for config in $(CONFIGS); do \
-		echo "== $(SIGNOFF) run $$config"; \
+		echo "== $(SIGNOFF) run $$config -j $(JOBS)"; \
 		$(SIGNOFF) run $$config -j $(JOBS) || status=1; \
 	done; exit $$status
 

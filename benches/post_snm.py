@@ -13,7 +13,7 @@ from bisect import bisect_left
 import waves
 from waves import WaveError
 
-STATIC_CELLS = ("xrow", "xwrite0", "xwrite1")
+STATIC_CELLS = ("xrow.xcell", "xwrite0.xcell", "xwrite1.xcell")
 DIPPING_CELL = "xcol.xcell1"
 RISING_CELL = "xcol.xcell2"
 OFFSET_STEPS = 1000

@@ -4,39 +4,23 @@ VDD vdd 0 {vdd}
 .csparam supply = {vdd}
 
 * row half-selected (a read) and column half-selected in a write 0 and a write 1
-Vrow_wl row_wl_src 0 {vdd}
-Rrow_wl row_wl_src row_wl 1k
-Vrow_wwl row_wwl_src 0 0
-Rrow_wwl row_wwl_src row_wwl 1k
-Vrow_wwlb row_wwlb_src 0 0
-Rrow_wwlb row_wwlb_src row_wwlb 1k
-Vrow_vvss row_vvss_src 0 0
-Rrow_vvss row_vvss_src row_vvss 1k
-Vrow_rbl row_rbl_src 0 {vdd}
-Rrow_rbl row_rbl_src row_rbl 1k
-XROW row_wl row_wwl row_wwlb row_vvss row_rbl vdd 0 kensel_bitcell
-Vwrite0_wl write0_wl_src 0 0
-Rwrite0_wl write0_wl_src write0_wl 1k
-Vwrite0_wwl write0_wwl_src 0 0
-Rwrite0_wwl write0_wwl_src write0_wwl 1k
-Vwrite0_wwlb write0_wwlb_src 0 {vdd}
-Rwrite0_wwlb write0_wwlb_src write0_wwlb 1k
-Vwrite0_vvss write0_vvss_src 0 0
-Rwrite0_vvss write0_vvss_src write0_vvss 1k
-Vwrite0_rbl write0_rbl_src 0 0
-Rwrite0_rbl write0_rbl_src write0_rbl 1k
-XWRITE0 write0_wl write0_wwl write0_wwlb write0_vvss write0_rbl vdd 0 kensel_bitcell
-Vwrite1_wl write1_wl_src 0 0
-Rwrite1_wl write1_wl_src write1_wl 1k
-Vwrite1_wwl write1_wwl_src 0 {vdd}
-Rwrite1_wwl write1_wwl_src write1_wwl 1k
-Vwrite1_wwlb write1_wwlb_src 0 0
-Rwrite1_wwlb write1_wwlb_src write1_wwlb 1k
-Vwrite1_vvss write1_vvss_src 0 {vdd}
-Rwrite1_vvss write1_vvss_src write1_vvss 1k
-Vwrite1_rbl write1_rbl_src 0 0
-Rwrite1_rbl write1_rbl_src write1_rbl 1k
-XWRITE1 write1_wl write1_wwl write1_wwlb write1_vvss write1_rbl vdd 0 kensel_bitcell
+.subckt biased_cell VDD level_wl=0 level_wwl=0 level_wwlb=0 level_vvss=0 level_rbl=0
+VWL wl_src 0 {level_wl}
+VWWL wwl_src 0 {level_wwl}
+VWWLB wwlb_src 0 {level_wwlb}
+VVVSS vvss_src 0 {level_vvss}
+VRBL rbl_src 0 {level_rbl}
+RWL wl_src wl 1k
+RWWL wwl_src wwl 1k
+RWWLB wwlb_src wwlb 1k
+RVVSS vvss_src vvss 1k
+RRBL rbl_src rbl 1k
+XCELL wl wwl wwlb vvss rbl VDD 0 kensel_bitcell
+.ends biased_cell
+
+XROW vdd biased_cell level_wl={vdd} level_rbl={vdd}
+XWRITE0 vdd biased_cell level_wwlb={vdd}
+XWRITE1 vdd biased_cell level_wwl={vdd} level_vvss={vdd}
 
 * column half-selected cells: row 1 holds 1 with X at 0, row 2 holds 1 with X at VDD
 XCOL wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wwl wwlb vvssb preb rbl so vdd 0 kensel_column
@@ -73,13 +57,13 @@ RPREB preb_src preb 1k
 * forcing for the transfer curves, open outside the sweeps
 VFQ fq 0 0
 VFQB fqb 0 0
-RFQ0 fq xrow.q 1e12
-RFQ1 fq xwrite0.q 1e12
-RFQ2 fq xwrite1.q 1e12
+RFQ0 fq xrow.xcell.q 1e12
+RFQ1 fq xwrite0.xcell.q 1e12
+RFQ2 fq xwrite1.xcell.q 1e12
 RFQ3 fq xcol.xcell1.q 1e12
-RFQB0 fqb xrow.qb 1e12
-RFQB1 fqb xwrite0.qb 1e12
-RFQB2 fqb xwrite1.qb 1e12
+RFQB0 fqb xrow.xcell.qb 1e12
+RFQB1 fqb xwrite0.xcell.qb 1e12
+RFQB2 fqb xwrite1.xcell.qb 1e12
 RFQB3 fqb xcol.xcell2.qb 1e12
 
 .options klu
@@ -94,7 +78,7 @@ alter RFQB1 = 1m
 alter RFQB2 = 1m
 alter RFQB3 = 1m
 dc VFQB 0 $&supply 5m
-wrdata snm_qb.txt v(xrow.q) v(xwrite0.q) v(xwrite1.q) v(xcol.xcell2.q)
+wrdata snm_qb.txt v(xrow.xcell.q) v(xwrite0.xcell.q) v(xwrite1.xcell.q) v(xcol.xcell2.q)
 alter RFQB0 = 1e12
 alter RFQB1 = 1e12
 alter RFQB2 = 1e12
@@ -106,7 +90,7 @@ alter RFQ1 = 1m
 alter RFQ2 = 1m
 alter RFQ3 = 1m
 dc VFQ 0 $&supply 5m
-wrdata snm_q.txt v(xrow.qb) v(xwrite0.qb) v(xwrite1.qb) v(xcol.xcell1.qb)
+wrdata snm_q.txt v(xrow.xcell.qb) v(xwrite0.xcell.qb) v(xwrite1.xcell.qb) v(xcol.xcell1.qb)
 alter RFQ0 = 1e12
 alter RFQ1 = 1e12
 alter RFQ2 = 1e12

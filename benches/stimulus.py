@@ -215,16 +215,6 @@ def expected_outputs(cycles, memory=None):
     return samples
 
 
-def memory_from_array(array):
-    memory = {}
-    for address in range(WORDS):
-        word = 0
-        for bit in range(BITS):
-            word |= array[word_row(address)][cell_column(address, bit)] << bit
-        memory[address] = word
-    return memory
-
-
 # PWL sources
 
 def pin_levels(cycles):

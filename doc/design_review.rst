@@ -98,7 +98,9 @@ the results table of the README.
        shorted data bits pass.
      - serious
      - The pattern writes and reads 0001, 0010, 0100, 1000 and their inverses.
-     - ``macro``.
+     - ``macro``; a unit test pushes the pattern through a memory whose D0 and D1 are
+       swapped, and one whose D0 drives every bit: the 0000 and 1111 words alone show
+       no error, and the whole pattern shows errors for both.
    * - 12
      - Standby current depends on the stored data and on a VVSS left high by a last
        write 1, and the bench left both open.

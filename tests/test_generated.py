@@ -12,6 +12,15 @@ import make_macro  # noqa: E402
 import stimulus  # noqa: E402
 
 
+def wrong_bits(cycles, wiring):
+    """Bits of Q that differ from the expected ones when written data passes through wiring."""
+    faulty = [stimulus.Cycle(c.enable, c.write, c.address, wiring(c.data)) if c.enable and c.write else c
+              for c in cycles]
+    expected = stimulus.expected_outputs(cycles)
+    seen = stimulus.expected_outputs(faulty)
+    return sum(bin(a ^ b).count("1") for (_, a), (_, b) in zip(expected, seen))
+
+
 class GeneratedTest(unittest.TestCase):
     def test_macro_netlist(self):
         self.assertEqual((ROOT / "spice" / "kensel_macro.spice").read_text(), make_macro.macro())
@@ -47,6 +56,15 @@ class PatternTest(unittest.TestCase):
         for bit in range(stimulus.BITS):
             self.assertIn(1 << bit, written)
             self.assertIn(stimulus.ALL_ONES ^ (1 << bit), written)
+
+    def test_pattern_catches_swapped_and_shorted_data_bits(self):
+        swapped = lambda word: (word & 0b1100) | ((word & 1) << 1) | ((word >> 1) & 1)
+        shorted = lambda word: stimulus.ALL_ONES if word & 1 else 0
+        full = stimulus.macro_pattern()
+        uniform = [c for c in full if not (c.enable and c.write) or c.data in (0, stimulus.ALL_ONES)]
+        for wiring in (swapped, shorted):
+            self.assertGreater(wrong_bits(full, wiring), 0)
+            self.assertEqual(wrong_bits(uniform, wiring), 0)
 
     def test_scrambled_pin_is_valid_only_in_its_window(self):
         points = stimulus.pwl_points([1, 1, 0], scramble=True)

@@ -308,7 +308,7 @@ class NoiseMarginTest(unittest.TestCase):
         figures = post_snm.margins(*self.tables(1.3, 0.2), VDD)
         self.assertAlmostEqual(figures["dip"], 1.3 - 0.9, delta=0.002)
         self.assertAlmostEqual(figures["rise"], 0.9 - 0.2, delta=0.002)
-        self.assertAlmostEqual(figures["xrow"], 0.9, delta=0.01)
+        self.assertAlmostEqual(figures["xrow.xcell"], 0.9, delta=0.01)
 
     def test_least_margin_is_reported(self):
         self.assertAlmostEqual(post_snm.compute(self.tables(1.1, 0.2), VDD)["hs_snm_mv"], 200, delta=2)

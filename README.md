@@ -50,7 +50,7 @@ Inputs must be stable from 1.0 ns before to 0.1 ns after each rising edge of `CL
 
 ## Results
 
-Every figure is from the schematic, with estimated wire loads, because no layout is drawn yet. Runs are named in the Run column: **A** is `signoff run signoff/kensel.toml` of 2026-12-22, 23:04 to 23:49, and **B** is `signoff sim signoff/kensel.toml standby` of 2026-12-23, 00:05, after the standby bench moved to one macro.
+Every figure is from the schematic, with estimated wire loads, because no layout is drawn yet. All of them come from one run, **A**: `.ci/run` on a fresh clone of commit `af6dab0`, 2026-12-23 from 00:19 to 00:41, which ran `signoff run signoff/kensel.toml` whole.
 
 | Row | Limit | Figure | Where | Run |
 |---|---|---|---|---|
@@ -63,8 +63,8 @@ Every figure is from the schematic, with estimated wire loads, because no layout
 | `half_select_snm` | at least 150 mV, mean less 3 sigma | 457 mV at sf, 30 samples | all | A |
 | `write_margin` | at least 250 mV, mean less 3 sigma | 596 mV, 30 samples | ss, -40 C | A |
 | `write_margin_fs_cold` (own row) | at least 250 mV, mean less 3 sigma | 541 mV, 30 samples | fs, -40 C | A |
-| `standby_current` | at most 5 uA | 0.21 uA | ff | B |
-| `standby_current_stretch` | at most 1 uA | 0.017 uA | tt | B |
+| `standby_current` | at most 5 uA | 0.21 uA | ff | A |
+| `standby_current_stretch` | at most 1 uA | 0.017 uA | tt | A |
 | `average_power` | at most 300 uW | 290 uW | tt | A |
 | `model_access` | within 15% | not built | | |
 | `bist_*` | self-test bench, reset, slack, routing | not built | | |
@@ -72,13 +72,13 @@ Every figure is from the schematic, with estimated wire loads, because no layout
 
 The `read_access` and `rbl_droop` rows are specified on the extracted column; until it is drawn they are judged on the schematic, and `signoff/pending` lists the layout. The margin of `vvss_lead` at sf and of `average_power` at tt is thin, and both are the first figures to watch when the column is drawn.
 
-The `macro` bench, 260 cycles of the acceptance pattern on the whole macro, took these wall times in run A, with eight runs sharing eight cores:
+The `macro` bench, 260 cycles of the acceptance pattern on the whole macro, took these wall times in run A, with the runs sharing eight cores:
 
 | Corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| `macro` wall time | 18 min | 16 min | 18 min | 18 min | 23 min |
+| `macro` wall time | 17 min | 15 min | 17 min | 16 min | 21 min |
 
-The whole of run A took 25 minutes on eight cores. Each ngspice run of the whole macro holds about 2.8 GB, so `make test` runs as many in parallel as the free memory allows, at 3 GB each, up to the number of cores.
+The whole of run A took 22 minutes on eight cores. Each ngspice run of the whole macro holds about 2.8 GB, so `make test` runs as many in parallel as the free memory allows, at 3 GB each, up to the number of cores.
 
 ## Using it
 
