@@ -1,16 +1,23 @@
 # Kensel: build the generated netlists and stimulus, run the macro, run what CI runs.
 
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
-# A run that holds the whole macro takes about 2.8 GB, so parallel runs are limited by
-# the available memory as well as by the cores.
-JOBS ?= $(shell awk -v cores=$$(nproc) '/MemAvailable/ { jobs = int($$2 / 3000000); \
+# Parallel runs are sized by memory as well as by cores. The peak of one `macro` run with
+# the drawn columns, measured with /usr/bin/time at tt, is 2.9 GB; the runs may take what
+# is available less a fifth of the machine's memory.
+RUN_PEAK_KB := 2900000
+JOBS ?= $(shell awk -v cores=$$(nproc) -v peak=$(RUN_PEAK_KB) '/MemTotal/ { total = $$2 } \
+	/MemAvailable/ { available = $$2 } END { jobs = int((available - total / 5) / peak); \
 	if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
-.PHONY: all generated macro test unit signoff pending times clean
+CROSSINGS := ss_cold,ff_hot_low,ff_cold_high,ss_low_cap,ff_high_cap
+CROSSING_BENCHES := ctrl rowdec readmux coldrv wm snm replica droop access
+
+.PHONY: all generated layout layout-png macro crossings test unit signoff pending times clean
 
 all: macro
 
@@ -18,13 +25,24 @@ generated:
 	$(PYTHON) tools/make_macro.py
 	$(PYTHON) benches/stimulus.py
 
-macro: generated
+layout:
+	$(PYTHON_EXE) layout/kensel_column.py
+
+layout-png: layout
+	klayout -zz -r tools/layout_png.py
+
+macro: generated layout
 	$(SIGNOFF) sim signoff/kensel.toml macro --corner tt
+
+# once, outside CI; the results go in doc/crossings.md
+crossings: generated layout
+	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+		-j $(JOBS) --out build/crossings
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
 
-signoff: generated
+signoff: generated layout
 	@status=0; for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config -j $(JOBS)"; \
 		$(SIGNOFF) run $$config -j $(JOBS) || status=1; \

@@ -11,7 +11,8 @@ VLOAD vload 0 pwl(0 0 20.0n {vdd})
 
 * Looser than the default tolerances, so that 260 cycles fit in CI: on the read access
 * bench these settings moved the figure by 1.8%, and a further loosening gave a wrong read.
-.options klu bypass=1 reltol=2e-3 vntol=1e-5 abstol=1e-11 trtol=20
+* Gear, because at these steps the trapezoidal rule rang by up to 0.3 V on VVSS.
+.options klu bypass=1 method=gear reltol=2e-3 vntol=1e-5 abstol=1e-11 trtol=20
 .tran 1n 5240.5n
 
 .control

@@ -36,7 +36,10 @@ def count_errors(table, cycles, vdd):
 
 
 def settled_since(time, values, target, band, start, stop):
-    """When values last entered the band around target within [start, stop]; start if never outside."""
+    """When values last entered the band around target within [start, stop].
+
+    Start if they never leave it; stop if they are outside it at stop.
+    """
     outside = None
     for i, t in enumerate(time):
         if t > stop:
@@ -46,38 +49,82 @@ def settled_since(time, values, target, band, start, stop):
     if outside is None:
         return start
     boundary = target + band if values[outside] > target else target - band
-    entry = waves.crossings(time, values, boundary, start=time[outside])
-    if not entry:
-        raise WaveError(f"VVSS never settles after {time[outside] / NS:.3f} ns")
-    return entry[0]
+    entry = waves.crossings(time, values, boundary, start=time[outside], stop=stop)
+    return entry[0] if entry else stop
 
 
 def vvss_lead(table, cycles, vdd):
     """Least time from VVSS settled within 10% to the rise of WWL or WWLB, same column.
 
-    VVSS counts as settled from its last entry into the band before the falling edge, so a
-    VVSS that moves while WWL or WWLB is high gives a negative lead.
+    VVSS counts as settled from its last entry into the band before the write line falls
+    again, so a VVSS that moves while WWL or WWLB is high gives a negative lead.
     """
     leads = []
     for n, cycle in enumerate(cycles):
         if not (cycle.enable and cycle.write):
             continue
         edge = stimulus.edge_ns(n) * NS
-        end = edge + stimulus.PERIOD_NS / 2 * NS
+        end = edge + stimulus.PERIOD_NS * NS
         for bit in range(stimulus.BITS):
             column = stimulus.cell_column(cycle.address, bit)
             one = (cycle.data >> bit) & 1
             line = f"v(xmacro.wwl{column})" if one else f"v(xmacro.wwlb{column})"
-            rises = waves.crossings(table.time, table[line], SETTLED_SHARE * vdd, edge, end, 1)
+            level = SETTLED_SHARE * vdd
+            rises = waves.crossings(table.time, table[line], level, edge, end, 1)
             if not rises:
                 raise WaveError(f"cycle {n}: {line} does not rise")
+            falls = waves.crossings(table.time, table[line], level, rises[0], end, -1)
+            if not falls:
+                raise WaveError(f"cycle {n}: {line} does not fall within the cycle")
             vvss = table[f"v(xmacro.xcol{column}.vvss)"]
-            settled = settled_since(table.time, vvss, vdd if one else 0.0, SETTLED_SHARE * vdd,
-                                    edge, end)
+            settled = settled_since(table.time, vvss, vdd if one else 0.0, level, edge, falls[0])
             leads.append(rises[0] - settled)
     if not leads:
         raise WaveError("the pattern has no write")
     return min(leads)
+
+
+def vvss_idle(table, cycles):
+    """Peak VVSS over each cycle of every column that the cycle does not write."""
+    peak = None
+    for n, cycle in enumerate(cycles):
+        start, stop = stimulus.edge_ns(n) * NS, stimulus.edge_ns(n + 1) * NS
+        written = set()
+        if cycle.enable and cycle.write:
+            written = {stimulus.cell_column(cycle.address, bit) for bit in range(stimulus.BITS)}
+        for column in range(stimulus.COLUMNS):
+            if column in written:
+                continue
+            highest = waves.maximum(table.time, table[f"v(xmacro.xcol{column}.vvss)"], start, stop)
+            peak = highest if peak is None else max(peak, highest)
+    if peak is None:
+        raise WaveError("the pattern has no cycle")
+    return peak
+
+
+def q_pulses(table, cycles, vdd):
+    """Crossings of VDD/2 by a Q bit beyond the one that a read needs, from the first read on.
+
+    A read may move a bit once, and only if the word it shows differs there from the last
+    word read; a write or idle cycle may not move Q at all.
+    """
+    reads = [n for n, cycle in enumerate(cycles) if cycle.enable and not cycle.write]
+    if not reads:
+        raise WaveError("the pattern has no read")
+    shown = dict(stimulus.expected_outputs(cycles))
+    extra = 0
+    for n in range(reads[0], len(cycles)):
+        cycle = cycles[n]
+        start, stop = stimulus.edge_ns(n) * NS, stimulus.edge_ns(n + 1) * NS
+        before = shown.get(n)
+        after = shown[n + 1]
+        for bit in range(stimulus.BITS):
+            passes = waves.crossings(table.time, table[f"v(q{bit})"], vdd / 2, start, stop)
+            allowed = 0
+            if cycle.enable and not cycle.write:
+                allowed = 1 if before is None else ((before ^ after) >> bit) & 1
+            extra += max(0, len(passes) - allowed)
+    return extra
 
 
 def compute(table=None, cycles=None, vdd=None):
@@ -86,7 +133,9 @@ def compute(table=None, cycles=None, vdd=None):
     table = waves.read_table(waves.run_folder() / "macro.txt") if table is None else table
     check_clock(table, cycles, vdd)
     return {"errors": count_errors(table, cycles, vdd),
-            "vvss_lead_ns": vvss_lead(table, cycles, vdd) / NS}
+            "vvss_lead_ns": vvss_lead(table, cycles, vdd) / NS,
+            "vvss_idle_mv": vvss_idle(table, cycles) * 1000,
+            "q_pulses": q_pulses(table, cycles, vdd)}
 
 
 if __name__ == "__main__":

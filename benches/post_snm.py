@@ -14,8 +14,9 @@ import waves
 from waves import WaveError
 
 STATIC_CELLS = ("xrow.xcell", "xwrite0.xcell", "xwrite1.xcell")
-DIPPING_CELL = "xcol.xcell1"
-RISING_CELL = "xcol.xcell2"
+# the column is the extracted one, whose inner nets are named XCELLn_Q
+DIPPING_Q, DIPPING_QB = "v(xcol.xcell1_q)", "v(xcol.xcell1_qb)"
+RISING_Q, RISING_QB = "v(xcol.xcell2_q)", "v(xcol.xcell2_qb)"
 OFFSET_STEPS = 1000
 
 
@@ -76,10 +77,10 @@ def margins(forced_qb, forced_q, transient, vdd):
         curve_two = list(zip(forced_q.time, forced_q[f"v({cell}.qb)"]))
         figures[cell] = butterfly_snm(curve_one, curve_two, vdd)
 
-    dipping_trip = trip(forced_q.time, forced_q[f"v({DIPPING_CELL}.qb)"])
-    rising_trip = trip(forced_qb.time, forced_qb[f"v({RISING_CELL}.q)"])
-    figures["dip"] = min(transient[f"v({DIPPING_CELL}.q)"]) - dipping_trip
-    figures["rise"] = rising_trip - max(transient[f"v({RISING_CELL}.qb)"])
+    dipping_trip = trip(forced_q.time, forced_q[DIPPING_QB])
+    rising_trip = trip(forced_qb.time, forced_qb[RISING_Q])
+    figures["dip"] = min(transient[DIPPING_Q]) - dipping_trip
+    figures["rise"] = rising_trip - max(transient[RISING_QB])
     return figures
 
 

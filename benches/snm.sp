@@ -37,22 +37,22 @@ VWWLEN wwlen_src 0 pwl(0n 0 7.2n 0 7.4n {vdd} 15n {vdd} 15.2n 0 27.2n 0 27.4n {v
 RWWLEN wwlen_src wwlen 1k
 VPREB preb_src 0 pwl(0n 0 5.1n 0 5.3n {vdd} 15.6n {vdd} 15.8n 0 25.1n 0 25.3n {vdd} 35.6n {vdd} 35.8n 0)
 RPREB preb_src preb 1k
-.ic v(xcol.xcell0.q)={vdd} v(xcol.xcell0.qb)=0
-.ic v(xcol.xcell1.q)={vdd} v(xcol.xcell1.qb)=0 v(xcol.xcell1.x)=0
-.ic v(xcol.xcell2.q)={vdd} v(xcol.xcell2.qb)=0 v(xcol.xcell2.x)={vdd}
-.ic v(xcol.xcell3.q)=0 v(xcol.xcell3.qb)={vdd}
-.ic v(xcol.xcell4.q)=0 v(xcol.xcell4.qb)={vdd}
-.ic v(xcol.xcell5.q)=0 v(xcol.xcell5.qb)={vdd}
-.ic v(xcol.xcell6.q)=0 v(xcol.xcell6.qb)={vdd}
-.ic v(xcol.xcell7.q)=0 v(xcol.xcell7.qb)={vdd}
-.ic v(xcol.xcell8.q)=0 v(xcol.xcell8.qb)={vdd}
-.ic v(xcol.xcell9.q)=0 v(xcol.xcell9.qb)={vdd}
-.ic v(xcol.xcell10.q)=0 v(xcol.xcell10.qb)={vdd}
-.ic v(xcol.xcell11.q)=0 v(xcol.xcell11.qb)={vdd}
-.ic v(xcol.xcell12.q)=0 v(xcol.xcell12.qb)={vdd}
-.ic v(xcol.xcell13.q)=0 v(xcol.xcell13.qb)={vdd}
-.ic v(xcol.xcell14.q)=0 v(xcol.xcell14.qb)={vdd}
-.ic v(xcol.xcell15.q)=0 v(xcol.xcell15.qb)={vdd}
+.ic v(xcol.xcell0_q)={vdd} v(xcol.xcell0_qb)=0
+.ic v(xcol.xcell1_q)={vdd} v(xcol.xcell1_qb)=0 v(xcol.xcell1_x)=0
+.ic v(xcol.xcell2_q)={vdd} v(xcol.xcell2_qb)=0 v(xcol.xcell2_x)={vdd}
+.ic v(xcol.xcell3_q)=0 v(xcol.xcell3_qb)={vdd}
+.ic v(xcol.xcell4_q)=0 v(xcol.xcell4_qb)={vdd}
+.ic v(xcol.xcell5_q)=0 v(xcol.xcell5_qb)={vdd}
+.ic v(xcol.xcell6_q)=0 v(xcol.xcell6_qb)={vdd}
+.ic v(xcol.xcell7_q)=0 v(xcol.xcell7_qb)={vdd}
+.ic v(xcol.xcell8_q)=0 v(xcol.xcell8_qb)={vdd}
+.ic v(xcol.xcell9_q)=0 v(xcol.xcell9_qb)={vdd}
+.ic v(xcol.xcell10_q)=0 v(xcol.xcell10_qb)={vdd}
+.ic v(xcol.xcell11_q)=0 v(xcol.xcell11_qb)={vdd}
+.ic v(xcol.xcell12_q)=0 v(xcol.xcell12_qb)={vdd}
+.ic v(xcol.xcell13_q)=0 v(xcol.xcell13_qb)={vdd}
+.ic v(xcol.xcell14_q)=0 v(xcol.xcell14_qb)={vdd}
+.ic v(xcol.xcell15_q)=0 v(xcol.xcell15_qb)={vdd}
 
 * forcing for the transfer curves, open outside the sweeps
 VFQ fq 0 0
@@ -60,11 +60,11 @@ VFQB fqb 0 0
 RFQ0 fq xrow.xcell.q 1e12
 RFQ1 fq xwrite0.xcell.q 1e12
 RFQ2 fq xwrite1.xcell.q 1e12
-RFQ3 fq xcol.xcell1.q 1e12
+RFQ3 fq xcol.xcell1_q 1e12
 RFQB0 fqb xrow.xcell.qb 1e12
 RFQB1 fqb xwrite0.xcell.qb 1e12
 RFQB2 fqb xwrite1.xcell.qb 1e12
-RFQB3 fqb xcol.xcell2.qb 1e12
+RFQB3 fqb xcol.xcell2_qb 1e12
 
 .options klu
 
@@ -78,7 +78,7 @@ alter RFQB1 = 1m
 alter RFQB2 = 1m
 alter RFQB3 = 1m
 dc VFQB 0 $&supply 5m
-wrdata snm_qb.txt v(xrow.xcell.q) v(xwrite0.xcell.q) v(xwrite1.xcell.q) v(xcol.xcell2.q)
+wrdata snm_qb.txt v(xrow.xcell.q) v(xwrite0.xcell.q) v(xwrite1.xcell.q) v(xcol.xcell2_q)
 alter RFQB0 = 1e12
 alter RFQB1 = 1e12
 alter RFQB2 = 1e12
@@ -90,7 +90,7 @@ alter RFQ1 = 1m
 alter RFQ2 = 1m
 alter RFQ3 = 1m
 dc VFQ 0 $&supply 5m
-wrdata snm_q.txt v(xrow.xcell.qb) v(xwrite0.xcell.qb) v(xwrite1.xcell.qb) v(xcol.xcell1.qb)
+wrdata snm_q.txt v(xrow.xcell.qb) v(xwrite0.xcell.qb) v(xwrite1.xcell.qb) v(xcol.xcell1_qb)
 alter RFQ0 = 1e12
 alter RFQ1 = 1e12
 alter RFQ2 = 1e12
@@ -98,7 +98,7 @@ alter RFQ3 = 1e12
 
 * write 0, then write 1, into row 0
 tran 0.05n 45n
-wrdata snm_tran.txt v(xcol.xcell1.q) v(xcol.xcell2.qb)
+wrdata snm_tran.txt v(xcol.xcell1_q) v(xcol.xcell2_qb)
 .endc
 
 .end

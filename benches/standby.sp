@@ -12,7 +12,7 @@ VLOAD vload 0 {vdd}
 * The macro bench's tolerances, for the 64 writes between the two stops. Gear, because
 * the trapezoidal rule rang by tens of uA in the idle supply current at these steps.
 .options klu bypass=1 method=gear reltol=2e-3 vntol=1e-5 abstol=1e-11 trtol=20
-.tran 1n 1860.0n
+.tran 1n 1840.0n
 
 .control
 save i(vdd) v(clk)

@@ -142,9 +142,11 @@ STANDBY_SETTLE = 5
 def standby_pattern():
     """Array at 0, a few accesses, clock stopped; then every word written 1111, clock stopped.
 
-    Each stop follows a cycle that writes nothing, so every VVSS is back at 0.
+    Each stop follows a cycle that writes nothing, so every VVSS is back at 0. The first
+    follows a read, which leaves the read flag and the replica's M8 gates high; the second
+    follows an idle cycle.
     """
-    cycles = [idle(), idle(), write(0, 0), read(0), idle()]
+    cycles = [idle(), idle(), write(0, 0), read(0)]
     cycles += [stopped()] * STANDBY_STOP
     cycles += [write(address, ALL_ONES) for address in range(WORDS)]
     cycles += [read(0), idle()]
@@ -289,13 +291,16 @@ def sources(cycles, scramble=False, ramp=True):
 
 
 def array_conditions(array):
-    """Initial state of every cell, as .ic lines; array[row][column] is the stored Q."""
+    """Initial state of every cell, as .ic lines; array[row][column] is the stored Q.
+
+    The names are those of the extracted column, whose inner nets are XCELLn_Q and XCELLn_QB.
+    """
     lines = []
     for row in range(ROWS):
         for column in range(COLUMNS):
             cell = f"xmacro.xcol{column}.xcell{row}"
             q, qb = ("{vdd}", "0") if array[row][column] else ("0", "{vdd}")
-            lines.append(f".ic v({cell}.q)={q} v({cell}.qb)={qb}")
+            lines.append(f".ic v({cell}_q)={q} v({cell}_qb)={qb}")
     return lines
 
 

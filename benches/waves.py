@@ -100,6 +100,13 @@ def minimum(time, values, start, stop):
     return min(inside)
 
 
+def maximum(time, values, start, stop):
+    """Greatest value within [start, stop], the interpolated end points included."""
+    inside = [v for t, v in zip(time, values) if start <= t <= stop]
+    inside += [value_at(time, values, start), value_at(time, values, stop)]
+    return max(inside)
+
+
 def supply():
     text = os.environ.get("SIGNOFF_VDD")
     if text is None:

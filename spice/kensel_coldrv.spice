@@ -40,9 +40,9 @@ XWWLB WWLBN WWLB VDD VSS kensel_coldrv_wdrv
 * minimum pull-ups: turn-off is not timed
 XMPPW PULLN WSEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMPPL PULLN WLEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* fast turn-on with a light load on WLEN
-XMNPL PULLN WLEN NP VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.09 pd=2.26 ps=1.05
-XMNPW NP WSEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.09 as=0.24 pd=1.05 ps=2.26
+* minimum, a light load on WLEN
+XMNPL PULLN WLEN NP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.05 pd=1.42 ps=0.63
+XMNPW NP WSEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.05 as=0.12 pd=0.63 ps=1.42
 XMPP PULL PULLN VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pull-down on in 0.1 ns; long, off in standby
 XMNP PULL PULLN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ turn-off is not timed
 XMPULL RBL PULL VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ holds RBL under 0.1 V against M8 in a write 1

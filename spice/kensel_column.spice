@@ -28,10 +28,4 @@ XPRECHARGE PREB RBL SO VDD VSS kensel_precharge
 XSENSE RBL SO VDD VSS kensel_sense
 XVVSS VVSSB VVSS VDD VSS kensel_vvss_driver
 
-* estimated wire, 16 cells of 2.4 um
-CRBL RBL VSS 15f
-CWWL WWL VSS 12f
-CWWLB WWLB VSS 12f
-CVVSS VVSS VSS 12f
-
 .ends kensel_column

@@ -1,8 +1,11 @@
 * Kensel row decoder
 
-* Static NAND-NOR decoder: row r = 8*A5 + 4*A4 + 2*A3 + A2, one WL high while WLEN is high.
-* Each row is NOR3(PL, PH, WLEN inverted) and a two-stage WL driver. The PH pull-up of the
-* NOR3 is shared by the four rows of a group, since only one of them conducts.
+* Static decoder: row r = 8*A5 + 4*A4 + 2*A3 + A2, one WL high while WLEN is high.
+* WLEN enters at the four low predecode lines only: PLENBi is low for PL i while WLEN is high.
+* Each row is a single inverter on PLENB, fed from its group's supply PHSUPPLY, which is high
+* for the selected group and settles with the address, a nanosecond before WLEN; so WLEN
+* reaches WL through two gates, and only PLENB and the selected WL switch in every cycle.
+* Sized for 30 fF of row wire on each WL, not 20 fF: the drawn column gives about 28 fF.
 * Every pfet is at l=0.18: at ff, 85 C an off pfet of l=0.15 leaks about 44 nA/um, one of
 * l=0.18 about 0.15 nA/um, for 12% less drive at ff and 25% at ss.
 
@@ -14,91 +17,95 @@ XINVA3 A3 A3B VDD VSS kensel_rowdec_addrinv
 XINVA4 A4 A4B VDD VSS kensel_rowdec_addrinv
 XINVA5 A5 A5B VDD VSS kensel_rowdec_addrinv
 
-* low predecode lines: PL from A2 A3, PH from A4 A5
-XPL0 A2B A3B PL0 VDD VSS kensel_rowdec_nand2
-XPL1 A2 A3B PL1 VDD VSS kensel_rowdec_nand2
-XPL2 A2B A3 PL2 VDD VSS kensel_rowdec_nand2
-XPL3 A2 A3 PL3 VDD VSS kensel_rowdec_nand2
-XPH0 A4B A5B PH0 VDD VSS kensel_rowdec_nand2
-XPH1 A4 A5B PH1 VDD VSS kensel_rowdec_nand2
-XPH2 A4B A5 PH2 VDD VSS kensel_rowdec_nand2
-XPH3 A4 A5 PH3 VDD VSS kensel_rowdec_nand2
+* low predecode: PL from A2 A3, then gated by WLEN
+XPL0 A2 A3 PL0 VDD VSS kensel_rowdec_nor2
+XPL1 A2B A3 PL1 VDD VSS kensel_rowdec_nor2
+XPL2 A2 A3B PL2 VDD VSS kensel_rowdec_nor2
+XPL3 A2B A3B PL3 VDD VSS kensel_rowdec_nor2
+XPLEN0 PL0 WLEN PLENB0 VDD VSS kensel_rowdec_enable
+XPLEN1 PL1 WLEN PLENB1 VDD VSS kensel_rowdec_enable
+XPLEN2 PL2 WLEN PLENB2 VDD VSS kensel_rowdec_enable
+XPLEN3 PL3 WLEN PLENB3 VDD VSS kensel_rowdec_enable
 
-* WLEN buffers, the only loads on the port: one for the NOR3 pull-ups, one for the pull-downs
-XENP WLEN WLENBP VDD VSS kensel_rowdec_enbufp
-XENN WLEN WLENBN VDD VSS kensel_rowdec_enbufn
-
-* PH pull-ups, one for each group of four rows
-XMPH0 PHSUPPLY0 PH0 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ serves one conducting row at a time
-XMPH1 PHSUPPLY1 PH1 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMPH2 PHSUPPLY2 PH2 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMPH3 PHSUPPLY3 PH3 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* high predecode: PHB from A4 A5, and the group supplies
+XPH0 A4B A5B PHB0 VDD VSS kensel_rowdec_nand2
+XPH1 A4 A5B PHB1 VDD VSS kensel_rowdec_nand2
+XPH2 A4B A5 PHB2 VDD VSS kensel_rowdec_nand2
+XPH3 A4 A5 PHB3 VDD VSS kensel_rowdec_nand2
+XSUPPLY0 PHB0 PHSUPPLY0 VDD VSS kensel_rowdec_supply
+XSUPPLY1 PHB1 PHSUPPLY1 VDD VSS kensel_rowdec_supply
+XSUPPLY2 PHB2 PHSUPPLY2 VDD VSS kensel_rowdec_supply
+XSUPPLY3 PHB3 PHSUPPLY3 VDD VSS kensel_rowdec_supply
 
 * rows
-XROW0 PL0 PH0 PHSUPPLY0 WLENBP WLENBN WL0 VDD VSS kensel_rowdec_row
-XROW1 PL1 PH0 PHSUPPLY0 WLENBP WLENBN WL1 VDD VSS kensel_rowdec_row
-XROW2 PL2 PH0 PHSUPPLY0 WLENBP WLENBN WL2 VDD VSS kensel_rowdec_row
-XROW3 PL3 PH0 PHSUPPLY0 WLENBP WLENBN WL3 VDD VSS kensel_rowdec_row
-XROW4 PL0 PH1 PHSUPPLY1 WLENBP WLENBN WL4 VDD VSS kensel_rowdec_row
-XROW5 PL1 PH1 PHSUPPLY1 WLENBP WLENBN WL5 VDD VSS kensel_rowdec_row
-XROW6 PL2 PH1 PHSUPPLY1 WLENBP WLENBN WL6 VDD VSS kensel_rowdec_row
-XROW7 PL3 PH1 PHSUPPLY1 WLENBP WLENBN WL7 VDD VSS kensel_rowdec_row
-XROW8 PL0 PH2 PHSUPPLY2 WLENBP WLENBN WL8 VDD VSS kensel_rowdec_row
-XROW9 PL1 PH2 PHSUPPLY2 WLENBP WLENBN WL9 VDD VSS kensel_rowdec_row
-XROW10 PL2 PH2 PHSUPPLY2 WLENBP WLENBN WL10 VDD VSS kensel_rowdec_row
-XROW11 PL3 PH2 PHSUPPLY2 WLENBP WLENBN WL11 VDD VSS kensel_rowdec_row
-XROW12 PL0 PH3 PHSUPPLY3 WLENBP WLENBN WL12 VDD VSS kensel_rowdec_row
-XROW13 PL1 PH3 PHSUPPLY3 WLENBP WLENBN WL13 VDD VSS kensel_rowdec_row
-XROW14 PL2 PH3 PHSUPPLY3 WLENBP WLENBN WL14 VDD VSS kensel_rowdec_row
-XROW15 PL3 PH3 PHSUPPLY3 WLENBP WLENBN WL15 VDD VSS kensel_rowdec_row
+XROW0 PLENB0 PHSUPPLY0 PHB0 WL0 VDD VSS kensel_rowdec_row
+XROW1 PLENB1 PHSUPPLY0 PHB0 WL1 VDD VSS kensel_rowdec_row
+XROW2 PLENB2 PHSUPPLY0 PHB0 WL2 VDD VSS kensel_rowdec_row
+XROW3 PLENB3 PHSUPPLY0 PHB0 WL3 VDD VSS kensel_rowdec_row
+XROW4 PLENB0 PHSUPPLY1 PHB1 WL4 VDD VSS kensel_rowdec_row
+XROW5 PLENB1 PHSUPPLY1 PHB1 WL5 VDD VSS kensel_rowdec_row
+XROW6 PLENB2 PHSUPPLY1 PHB1 WL6 VDD VSS kensel_rowdec_row
+XROW7 PLENB3 PHSUPPLY1 PHB1 WL7 VDD VSS kensel_rowdec_row
+XROW8 PLENB0 PHSUPPLY2 PHB2 WL8 VDD VSS kensel_rowdec_row
+XROW9 PLENB1 PHSUPPLY2 PHB2 WL9 VDD VSS kensel_rowdec_row
+XROW10 PLENB2 PHSUPPLY2 PHB2 WL10 VDD VSS kensel_rowdec_row
+XROW11 PLENB3 PHSUPPLY2 PHB2 WL11 VDD VSS kensel_rowdec_row
+XROW12 PLENB0 PHSUPPLY3 PHB3 WL12 VDD VSS kensel_rowdec_row
+XROW13 PLENB1 PHSUPPLY3 PHB3 WL13 VDD VSS kensel_rowdec_row
+XROW14 PLENB2 PHSUPPLY3 PHB3 WL14 VDD VSS kensel_rowdec_row
+XROW15 PLENB3 PHSUPPLY3 PHB3 WL15 VDD VSS kensel_rowdec_row
 
 * wire along the 16 rows
-CWLENBP WLENBP VSS 6f
-CWLENBN WLENBN VSS 6f
-CPL0 PL0 VSS 6f
-CPL1 PL1 VSS 6f
-CPL2 PL2 VSS 6f
-CPL3 PL3 VSS 6f
-CPH0 PH0 VSS 6f
-CPH1 PH1 VSS 6f
-CPH2 PH2 VSS 6f
-CPH3 PH3 VSS 6f
+CPLENB0 PLENB0 VSS 6f
+CPLENB1 PLENB1 VSS 6f
+CPLENB2 PLENB2 VSS 6f
+CPLENB3 PLENB3 VSS 6f
+CPHB0 PHB0 VSS 6f
+CPHB1 PHB1 VSS 6f
+CPHB2 PHB2 VSS 6f
+CPHB3 PHB3 VSS 6f
+CPHSUPPLY0 PHSUPPLY0 VSS 6f
+CPHSUPPLY1 PHSUPPLY1 VSS 6f
+CPHSUPPLY2 PHSUPPLY2 VSS 6f
+CPHSUPPLY3 PHSUPPLY3 VSS 6f
 
 .ends kensel_rowdec
 
 .subckt kensel_rowdec_addrinv A Y VDD VSS
-XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two NAND2 inputs
-XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two NAND2 inputs
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two gate inputs, as fast as the nfet
 .ends kensel_rowdec_addrinv
 
+.subckt kensel_rowdec_nor2 A B Y VDD VSS
+XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPB Y B P1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.10 pd=2.58 ps=1.21 $ two in series
+XMPA P1 A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.10 as=0.29 pd=1.21 ps=2.58 $ two in series
+.ends kensel_rowdec_nor2
+
+.subckt kensel_rowdec_enable PL EN Y VDD VSS
+* enable next to the output, so that the node below it is discharged before WLEN
+XMNE Y EN N1 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.32 pd=6.58 ps=3.21 $ WL rise path: four rows on PLENB
+XMNP N1 PL VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.32 as=0.87 pd=3.21 ps=6.58 $ WL rise path; PL has a nanosecond
+XMPE Y EN VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 ad=1.30 as=1.30 pd=9.58 ps=9.58 $ WL fall path: four rows on PLENB
+XMPP Y PL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends kensel_rowdec_enable
+
 .subckt kensel_rowdec_nand2 A B Y VDD VSS
-* NOR3 inputs of four rows and 6 fF, settled well inside the 1 ns setup
-XMNA Y A N1 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.32 pd=6.58 ps=3.21
-XMNB N1 B VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.32 as=0.87 pd=3.21 ps=6.58
-XMPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* the supply driver and four row pull-downs, settled well inside the 1 ns setup
+XMNA Y A N1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.10 pd=2.58 ps=1.21
+XMNB N1 B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.10 as=0.29 pd=1.21 ps=2.58
+XMPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends kensel_rowdec_nand2
 
-.subckt kensel_rowdec_enbufp A Y VDD VSS
-XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 ad=1.62 as=1.62 pd=11.78 ps=11.78 $ strong n, low trip: 16 NOR3 pull-ups turn on early
-XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
-.ends kensel_rowdec_enbufp
+.subckt kensel_rowdec_supply A Y VDD VSS
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties the supply line at a group change
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.18 ad=5.80 as=5.80 pd=40.58 ps=40.58 $ charges the selected WL in series with its row pfet
+.ends kensel_rowdec_supply
 
-.subckt kensel_rowdec_enbufn A Y VDD VSS
-XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 ad=0.99 as=0.99 pd=7.38 ps=7.38 $ 16 NOR3 pull-downs off, WL rise path
-XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=10.8 l=0.18 ad=3.13 as=3.13 pd=22.18 ps=22.18 $ 16 NOR3 pull-downs on, WL fall path
-.ends kensel_rowdec_enbufn
-
-.subckt kensel_rowdec_row PL PH PHSUPPLY ENBP ENBN WL VDD VSS
-* NOR3, enable next to the output so the stack above it is charged
-XMP2 STACK PL PHSUPPLY VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.18 ad=1.01 as=2.78 pd=9.81 ps=19.78 $ wide, on a predecode line that has 1 ns
-XMP3 SEL ENBP STACK VDD sky130_fd_pr__pfet_01v8 w=2.1 l=0.18 ad=0.61 as=0.22 pd=4.78 ps=2.31 $ WL rise path, 16 of them on WLENBP
-XMN1 SEL PH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMN2 SEL PL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMN3 SEL ENBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ WL fall path
-* WL driver
-XMN4 SELB SEL VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ WL rise path
-XMP4 SELB SEL VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ WL fall path
-XMN5 WL SELB VSS VSS sky130_fd_pr__nfet_01v8 w=7.8 l=0.15 ad=2.26 as=2.26 pd=16.18 ps=16.18 $ 16 cell gates and 20 fF fall
-XMP5 WL SELB VDD VDD sky130_fd_pr__pfet_01v8 w=11.6 l=0.18 ad=3.36 as=3.36 pd=23.78 ps=23.78 $ 16 cell gates and 20 fF rise; l=0.18 would cost 20 ps at ss
+.subckt kensel_rowdec_row PLENB PHSUPPLY PHB WL VDD VSS
+XMP WL PLENB PHSUPPLY VDD sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ WL rise: 16 cell gates and 30 fF
+XMNL WL PLENB VSS VSS sky130_fd_pr__nfet_01v8 w=2.75 l=0.15 ad=0.80 as=0.80 pd=6.08 ps=6.08 $ WL fall: 16 cell gates and 30 fF
+XMNH WL PHB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ holds WL of an unselected group against PLENB
 .ends kensel_rowdec_row

@@ -102,7 +102,8 @@ class WavesTest(unittest.TestCase):
 class MacroTest(unittest.TestCase):
     cycles = [idle(), write(0, 0b0101), write(5, 0b1111), read(0), read(5), idle(), read(0)]
 
-    def outputs(self, flipped=None):
+    def outputs(self, flipped=None, pulse=None):
+        """Q settles 3 ns after each edge; pulse = (cycle, bit) adds a 0.4 ns pulse at 2 ns."""
         signals = {}
         shown = dict(stimulus.expected_outputs(self.cycles))
         for bit in range(4):
@@ -111,12 +112,17 @@ class MacroTest(unittest.TestCase):
                 level = VDD * ((word >> bit) & 1)
                 if flipped == (edge, bit):
                     level = VDD - level
-                points.append((stimulus.edge_ns(edge - 1) + 3.0, level))
+                start = stimulus.edge_ns(edge - 1)
+                if pulse == (edge - 1, bit):
+                    points += [(start + 2.0, VDD - points[-1][1]), (start + 2.4, points[-1][1])]
+                points.append((start + 3.0, level))
             signals[f"v(q{bit})"] = points
         return signals
 
-    def write_lines(self, leads_ns):
-        """VVSS settles 1.0 ns after each write's edge; the write line rises lead later."""
+    def write_lines(self, leads_ns, idle_pulses=()):
+        """VVSS settles 0.9 ns after each write's edge and returns to 0 1.5 ns after the write
+        line falls; the line rises lead after 1.0 ns. Each (cycle, column, volts) of idle_pulses
+        puts a 0.5 ns pulse on that column's VVSS, 0.5 ns into the cycle."""
         signals = {}
         writes = [(n, c) for n, c in enumerate(self.cycles) if c.enable and c.write]
         for column in range(16):
@@ -127,17 +133,23 @@ class MacroTest(unittest.TestCase):
                 if stimulus.word_position(cycle.address) != column % 4:
                     continue
                 one = (cycle.data >> bit) & 1
-                vvss.append((edge + 0.9, VDD * one))
+                vvss += [(edge + 0.9, VDD * one), (edge + 11.5, 0.0)]
                 line = wwl if one else wwlb
                 line += [(edge + 1.0 + lead, VDD), (edge + 10.0, 0.0)]
+            for cycle_index, pulsed, volts in idle_pulses:
+                if pulsed == column:
+                    edge = stimulus.edge_ns(cycle_index)
+                    vvss += [(edge + 0.5, volts), (edge + 1.0, 0.0)]
+            vvss.sort()
             signals[f"v(xmacro.xcol{column}.vvss)"] = vvss
             signals[f"v(xmacro.wwl{column})"] = wwl
             signals[f"v(xmacro.wwlb{column})"] = wwlb
         return signals
 
-    def run_post(self, flipped=None, leads=(1.0, 1.0)):
+    def run_post(self, flipped=None, leads=(1.0, 1.0), pulse=None, idle_pulses=()):
         stop = stimulus.stop_ns(self.cycles, 0.5)
-        signals = {"v(clk)": clock(len(self.cycles)), **self.outputs(flipped), **self.write_lines(leads)}
+        signals = {"v(clk)": clock(len(self.cycles)), **self.outputs(flipped, pulse),
+                   **self.write_lines(leads, idle_pulses)}
         return post_macro.compute(table(stop, signals), self.cycles, VDD)
 
     def test_clean_pattern_has_no_error(self):
@@ -153,6 +165,31 @@ class MacroTest(unittest.TestCase):
 
     def test_late_vvss_gives_a_negative_lead(self):
         self.assertLess(self.run_post(leads=(-0.5, 1.0))["vvss_lead_ns"], -0.3)
+
+    def test_vvss_moving_while_the_line_is_high_gives_a_negative_lead(self):
+        cycles = self.cycles
+        stop = stimulus.stop_ns(cycles, 0.5)
+        signals = {"v(clk)": clock(len(cycles)), **self.outputs(), **self.write_lines((1.0, 1.0))}
+        edge = stimulus.edge_ns(2)
+        signals["v(xmacro.xcol0.vvss)"] = [(0.0, 0.0), (edge + 0.9, VDD), (edge + 5.0, 0.0)]
+        self.assertLess(post_macro.compute(table(stop, signals), cycles, VDD)["vvss_lead_ns"], -1.0)
+
+    def test_clean_pattern_has_no_idle_vvss_or_q_pulse(self):
+        figures = self.run_post()
+        self.assertLess(figures["vvss_idle_mv"], 1.0)
+        self.assertEqual(figures["q_pulses"], 0)
+
+    def test_idle_vvss_is_the_highest_pulse_in_either_order(self):
+        # cycle 3 reads; cycle 2 writes word 5, columns 1, 5, 9 and 13, so not column 0
+        low, high = (3, 1, 0.4), (2, 0, 0.9)
+        self.assertAlmostEqual(self.run_post(idle_pulses=(low, high))["vvss_idle_mv"], 900, delta=1)
+        self.assertAlmostEqual(self.run_post(idle_pulses=(high[:2] + (0.4,), low[:2] + (0.9,)))["vvss_idle_mv"],
+                               900, delta=1)
+
+    def test_a_planted_q_pulse_is_counted(self):
+        # cycle 6 reads word 0 (0101) after word 5 (1111), so bit 0 must not move; cycle 5 is idle
+        self.assertEqual(self.run_post(pulse=(6, 0))["q_pulses"], 2)
+        self.assertEqual(self.run_post(pulse=(5, 3))["q_pulses"], 2)
 
     def test_missing_clock_edges_fail(self):
         stop = stimulus.stop_ns(self.cycles, 0.5)
@@ -296,11 +333,11 @@ class NoiseMarginTest(unittest.TestCase):
 
     def tables(self, dip_to, rise_to):
         sweep, out = step_curve(VDD / 2, VDD)
-        forced_qb = Waves(["v-sweep"] + [f"v({c}.q)" for c in (*post_snm.STATIC_CELLS, post_snm.RISING_CELL)],
+        forced_qb = Waves(["v-sweep"] + [f"v({c}.q)" for c in post_snm.STATIC_CELLS] + [post_snm.RISING_Q],
                           [sweep] + [out] * 4)
-        forced_q = Waves(["v-sweep"] + [f"v({c}.qb)" for c in (*post_snm.STATIC_CELLS, post_snm.DIPPING_CELL)],
+        forced_q = Waves(["v-sweep"] + [f"v({c}.qb)" for c in post_snm.STATIC_CELLS] + [post_snm.DIPPING_QB],
                          [sweep] + [out] * 4)
-        transient = Waves(["time", f"v({post_snm.DIPPING_CELL}.q)", f"v({post_snm.RISING_CELL}.qb)"],
+        transient = Waves(["time", post_snm.DIPPING_Q, post_snm.RISING_QB],
                           [[0.0, 1e-9, 2e-9], [VDD, dip_to, VDD], [0.0, rise_to, 0.0]])
         return forced_qb, forced_q, transient
 

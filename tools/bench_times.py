@@ -1,59 +1,61 @@
 #!/usr/bin/env python3
-"""Prints the wall time of every bench run of the last `signoff run`, by corner.
+"""Prints the time of every bench run of the last `signoff run`, by corner, and the
+CPU-minutes of the whole run.
 
 A run's time is taken from its folder: from the deck that signoff writes before it starts
-ngspice to the last file written, the post's log included.
+ngspice to the last file written, the post's log included. Each ngspice run holds one
+thread, so the sum of the runs is their CPU time. The other checks (DRC, LVS, extraction),
+in the run and in each planted fault's run, count with the seconds that their report.json
+gives them.
 """
 
+import json
 import sys
-import tomllib
 from collections import defaultdict
 from pathlib import Path
 
-
-def bench_names(config):
-    data = tomllib.loads(Path(config).read_text())
-    return [bench["name"] for bench in data.get("bench", [])]
+SIMULATED = ("spec", "faults")
 
 
 def run_seconds(folder):
     deck = folder / "run.sp"
-    if not deck.is_file():
-        return None
     return max(path.stat().st_mtime for path in folder.iterdir()) - deck.stat().st_mtime
 
 
 def report(config):
     name = Path(config).stem
-    spec = Path("build/signoff") / name / "spec"
-    if not spec.is_dir():
-        raise SystemExit(f"{spec} is missing: run signoff first")
-    missing = []
-    for bench in bench_names(config):
-        folder = spec / bench
-        if not folder.is_dir():
-            print(f"{name} {bench}: not run")
-            continue
-        seconds = defaultdict(float)
-        runs = defaultdict(int)
-        for run in sorted(path for path in folder.iterdir() if path.is_dir()):
-            elapsed = run_seconds(run)
-            if elapsed is None:
-                missing.append(str(run))
-                continue
-            corner = run.name.split("_sample_")[0]
-            seconds[corner] += elapsed
-            runs[corner] += 1
-        for corner in sorted(seconds):
-            print(f"{name} {bench} {corner}: {seconds[corner]:.0f} s in {runs[corner]} runs")
-    return missing
+    root = Path("build/signoff") / name
+    report_file = root / "report.json"
+    if not report_file.is_file():
+        raise SystemExit(f"{report_file} is missing: run signoff first")
+    checks = json.loads(report_file.read_text())["checks"]
+    seconds = defaultdict(float)
+    runs = defaultdict(int)
+    for section in SIMULATED:
+        for deck in sorted((root / section).rglob("run.sp")):
+            folder = deck.parent
+            parts = folder.relative_to(root).parts
+            if section == "spec":
+                key = f"{parts[1]} {folder.name.split('_sample_')[0]}"
+            else:
+                key = "faults"
+            seconds[key] += run_seconds(folder)
+            runs[key] += 1
+    for key in sorted(seconds):
+        print(f"{name} {key}: {seconds[key]:.0f} s in {runs[key]} runs")
+    other = sum(check.get("seconds", 0.0) for group, check in checks.items() if group not in SIMULATED)
+    for nested in sorted((root / "faults").glob("*/run/report.json")):
+        nested_checks = json.loads(nested.read_text())["checks"]
+        other += sum(check.get("seconds", 0.0) for group, check in nested_checks.items()
+                     if group not in SIMULATED)
+    total = sum(seconds.values()) + other
+    print(f"{name}: other checks {other:.0f} s; {total / 60:.1f} CPU-minutes in all")
+    return total
 
 
 def main(configs):
-    missing = [run for config in configs for run in report(config)]
-    if missing:
-        print("no deck in: " + ", ".join(missing), file=sys.stderr)
-        return 1
+    total = sum(report(config) for config in configs)
+    print(f"whole run: {total / 60:.1f} CPU-minutes")
     return 0
 
 

@@ -228,46 +228,71 @@ VD3 d3_source 0 PWL(
 + )
 RD3 d3_source d3 1k
 
-XDUT clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 aq2 aq3 aq4 aq5 dq0 dq1 dq2 dq3 cs0 cs1 cs2 cs3 wsel0 wsel1 wsel2 wsel3 wlen wwlen preb rlat vdd vss kensel_ctrl
+* replica sense output: every cycle, 2.5 ns after the edge to 1.5 ns after the falling
+* edge, so a write or idle cycle shows whether RLAT ignores it
+VRDONE rdone_source 0 PWL(
++ 0n 0
++ 7.4n 0 7.6n {vdd} 16.4n {vdd} 16.6n 0
++ 27.4n 0 27.6n {vdd} 36.4n {vdd} 36.6n 0
++ 47.4n 0 47.6n {vdd} 56.4n {vdd} 56.6n 0
++ 67.4n 0 67.6n {vdd} 76.4n {vdd} 76.6n 0
++ 87.4n 0 87.6n {vdd} 96.4n {vdd} 96.6n 0
++ 107.4n 0 107.6n {vdd} 116.4n {vdd} 116.6n 0
++ 127.4n 0 127.6n {vdd} 136.4n {vdd} 136.6n 0
++ 147.4n 0 147.6n {vdd} 156.4n {vdd} 156.6n 0
++ 167.4n 0 167.6n {vdd} 176.4n {vdd} 176.6n 0
++ 187.4n 0 187.6n {vdd} 196.4n {vdd} 196.6n 0
++ 207.4n 0 207.6n {vdd} 216.4n {vdd} 216.6n 0
++ 227.4n 0 227.6n {vdd} 236.4n {vdd} 236.6n 0
++ )
+RRDONE rdone_source rdone 1k
+
+XDUT clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 aq2 aq3 aq4 aq5 dq0 dq1 dq2 dq3 cs0 cs1 cs2 cs3 wsel0 wsel1 wsel2 wsel3 wlen wwlen preb rlat rden rdone vdd vss kensel_ctrl
 
 * loads of the macro
 CLOAD_AQ2 aq2 0 20f
 CLOAD_AQ3 aq3 0 20f
 CLOAD_AQ4 aq4 0 20f
 CLOAD_AQ5 aq5 0 20f
-CLOAD_DQ0 dq0 0 40f
-CLOAD_DQ1 dq1 0 40f
-CLOAD_DQ2 dq2 0 40f
-CLOAD_DQ3 dq3 0 40f
-CLOAD_CS0 cs0 0 40f
-CLOAD_CS1 cs1 0 40f
-CLOAD_CS2 cs2 0 40f
-CLOAD_CS3 cs3 0 40f
-CLOAD_WSEL0 wsel0 0 45f
-CLOAD_WSEL1 wsel1 0 45f
-CLOAD_WSEL2 wsel2 0 45f
-CLOAD_WSEL3 wsel3 0 45f
-CLOAD_WLEN wlen 0 120f
-CLOAD_WWLEN wwlen 0 100f
-CLOAD_PREB preb 0 90f
-CLOAD_RLAT rlat 0 45f
+CLOAD_DQ0 dq0 0 60f
+CLOAD_DQ1 dq1 0 60f
+CLOAD_DQ2 dq2 0 60f
+CLOAD_DQ3 dq3 0 60f
+CLOAD_CS0 cs0 0 15f
+CLOAD_CS1 cs1 0 15f
+CLOAD_CS2 cs2 0 15f
+CLOAD_CS3 cs3 0 15f
+CLOAD_WSEL0 wsel0 0 70f
+CLOAD_WSEL1 wsel1 0 70f
+CLOAD_WSEL2 wsel2 0 70f
+CLOAD_WSEL3 wsel3 0 70f
+CLOAD_WLEN wlen 0 100f
+CLOAD_WWLEN wwlen 0 75f
+CLOAD_PREB preb 0 50f
+CLOAD_RLAT rlat 0 40f
+CLOAD_RDEN rden 0 30f
 
 .options klu bypass=1
 
 * Figures, from the waveforms on a 20 ps grid; times in ns from the CLK pin crossing VDD/2.
-* capture_errors  registered outputs 0.5 ns before each falling edge against the applied inputs
-* enable_errors   WLEN or WWLEN missing in an active cycle, RLAT wrong in a read or a write
-* idle_events     rises through VDD/2 of WLEN, WWLEN, RLAT or a WSEL in a CE-low cycle;
-*                 idle_peak_v is their highest level there, after the fall of a WSEL left
-*                 high by a write
+* capture_errors  registered outputs and RDEN 0.5 ns before each falling edge against the inputs
+* enable_errors   WLEN missing in an active cycle, WWLEN missing in a write or present in a
+*                 read, RLAT missing in a read or present in a write
+* idle_events     rises through VDD/2 of WLEN, WWLEN, RLAT or RDEN in a CE-low cycle
+* wsel_events     a WSEL above 10% of VDD in a cycle that does not write its word position;
+*                 wsel_peak_v is the highest such level
 * settle_ns       last exit of a registered output from 10% of VDD around its final level
+* wsel_lead_ns    earliest WSEL rise through 10% less settle_ns
+* wsel_hold_ns    least time from WWLEN falling through VDD/2 to WSEL falling through 90%
 * wlen_lead_ns    earliest WLEN rise less settle_ns; rlat_lead_ns the same for RLAT
+* power_uw        mean supply power over the 12 cycles
 .control
-save clk vdd aq2 aq3 aq4 aq5 dq0 dq1 dq2 dq3 cs0 cs1 cs2 cs3 wsel0 wsel1 wsel2 wsel3 wlen wwlen preb rlat
+save clk vdd vdd#branch aq2 aq3 aq4 aq5 dq0 dq1 dq2 dq3 cs0 cs1 cs2 cs3 wsel0 wsel1 wsel2 wsel3 wlen wwlen preb rlat rden rdone
 tran 20p 245n
 linearize
 let h = 20e-12
 let vd = v(vdd)[1]
+let power_uw = -mean(vdd#branch)*vd*1e6
 let half = vd/2
 let band = vd/10
 compose ce values 0 1 1 0 1 1 1 0 1 1 0 1
@@ -284,6 +309,7 @@ compose expect_cs0 values 0 1 0 0 0 0 0 0 0 0 1 1
 compose expect_cs1 values 1 0 1 0 0 0 0 0 1 0 0 0
 compose expect_cs2 values 0 0 0 1 1 0 0 1 0 1 0 0
 compose expect_cs3 values 0 0 0 0 0 1 1 0 0 0 0 0
+compose expect_rden values 0 0 1 0 0 1 0 0 0 1 0 0
 compose expect_wsel0 values 0 1 0 0 0 0 0 0 0 0 0 1
 compose expect_wsel1 values 0 0 0 0 0 0 0 0 1 0 0 0
 compose expect_wsel2 values 0 0 0 0 1 0 0 0 0 0 0 0
@@ -291,7 +317,8 @@ compose expect_wsel3 values 0 0 0 0 0 0 1 0 0 0 0 0
 let capture_errors = 0
 let enable_errors = 0
 let idle_events = 0
-let idle_peak = 0
+let wsel_events = 0
+let wsel_peak = 0
 let settle = 0
 let wlen_rise = 0
 let wwlen_rise = 0
@@ -303,6 +330,8 @@ let preb_after = 1
 let rlat_rise = 0
 let wlen_first = 1
 let rlat_first = 1
+let wsel_first = 1
+let wsel_hold = 1
 let k = 0
 while k lt 12
   let t0 = 5e-9 + k*20e-9
@@ -327,9 +356,10 @@ while k lt 12
   end
   let tf = (i - 1 + (half - v(clk)[i-1])/(v(clk)[i] - v(clk)[i-1]))*h
   let i2 = floor(tf/h) + 1
+  let inext = floor((tr + 19.9e-9)/h)
   let isample = floor((tf - 0.5e-9)/h)
   * capture and settling
-  foreach out aq2 aq3 aq4 aq5 dq0 dq1 dq2 dq3 cs0 cs1 cs2 cs3 wsel0 wsel1 wsel2 wsel3
+  foreach out aq2 aq3 aq4 aq5 dq0 dq1 dq2 dq3 cs0 cs1 cs2 cs3 rden
     let expected = expect_$out
     let got = v($out)[isample]
     if abs(got - expected[k]*vd) gt half
@@ -359,6 +389,9 @@ while k lt 12
   if tp - tr gt preb_rise
     let preb_rise = tp - tr
   end
+  * WWLEN falls at the falling edge; found in writes below
+  let t4 = tf
+  let write = ce[k]*we[k]
   if ce[k] gt 0
     * active cycle
     let i = i1
@@ -379,24 +412,39 @@ while k lt 12
       end
     end
     let t2 = (i - 1 + (half - v(wlen)[i-1])/(v(wlen)[i] - v(wlen)[i-1]))*h
-    let i = i1
-    while v(wwlen)[i] lt half
-      let i = i + 1
-      if i gt iend
+    if write gt 0
+      let i = i1
+      while v(wwlen)[i] lt half
+        let i = i + 1
+        if i gt iend
+          let enable_errors = enable_errors + 1
+          break
+        end
+      end
+      let t3 = (i - 1 + (half - v(wwlen)[i-1])/(v(wwlen)[i] - v(wwlen)[i-1]))*h
+      let i = i2
+      while v(wwlen)[i] gt half
+        let i = i + 1
+        if i gt iend
+          let enable_errors = enable_errors + 1
+          break
+        end
+      end
+      let t4 = (i - 1 + (half - v(wwlen)[i-1])/(v(wwlen)[i] - v(wwlen)[i-1]))*h
+      if t3 - tr gt wwlen_rise
+        let wwlen_rise = t3 - tr
+      end
+      if t3 - t1 lt gap
+        let gap = t3 - t1
+      end
+      if t4 - tf gt wwlen_fall
+        let wwlen_fall = t4 - tf
+      end
+    else
+      if vecmax(v(wwlen)[i1,iend]) gt band
         let enable_errors = enable_errors + 1
-        break
       end
     end
-    let t3 = (i - 1 + (half - v(wwlen)[i-1])/(v(wwlen)[i] - v(wwlen)[i-1]))*h
-    let i = i2
-    while v(wwlen)[i] gt half
-      let i = i + 1
-      if i gt iend
-        let enable_errors = enable_errors + 1
-        break
-      end
-    end
-    let t4 = (i - 1 + (half - v(wwlen)[i-1])/(v(wwlen)[i] - v(wwlen)[i-1]))*h
     let i = floor(t2/h)
     while v(preb)[i] gt half
       let i = i + 1
@@ -412,17 +460,8 @@ while k lt 12
     if t1 - tr lt wlen_first
       let wlen_first = t1 - tr
     end
-    if t3 - tr gt wwlen_rise
-      let wwlen_rise = t3 - tr
-    end
-    if t3 - t1 lt gap
-      let gap = t3 - t1
-    end
     if t2 - tf gt wlen_fall
       let wlen_fall = t2 - tf
-    end
-    if t4 - tf gt wwlen_fall
-      let wwlen_fall = t4 - tf
     end
     if t5 - t2 lt preb_after
       let preb_after = t5 - t2
@@ -451,7 +490,7 @@ while k lt 12
     end
   else
     * idle cycle: from the first sample below 10% on, nothing may rise through VDD/2
-    foreach out wlen wwlen rlat wsel0 wsel1 wsel2 wsel3
+    foreach out wlen wwlen rlat rden
       let j = i1 - 5
       while v($out)[j] gt band
         let j = j + 1
@@ -459,19 +498,55 @@ while k lt 12
           break
         end
       end
-      let peak = vecmax(v($out)[j,iend])
-      if peak gt idle_peak
-        let idle_peak = peak
-      end
-      if peak gt half
+      if vecmax(v($out)[j,iend]) gt half
         let idle_events = idle_events + 1
+      end
+    end
+  end
+  * write selects: only the written word position, inside the write window
+  foreach out wsel0 wsel1 wsel2 wsel3
+    let selected = expect_$out
+    if write*selected[k] gt 0
+      let i = i1
+      while v($out)[i] lt band
+        let i = i + 1
+        if i gt iend
+          let enable_errors = enable_errors + 1
+          break
+        end
+      end
+      let t7 = (i - 1 + (band - v($out)[i-1])/(v($out)[i] - v($out)[i-1]))*h
+      if t7 - tr lt wsel_first
+        let wsel_first = t7 - tr
+      end
+      let i = i2
+      while v($out)[i] gt vd - band
+        let i = i + 1
+        if i gt inext
+          let enable_errors = enable_errors + 1
+          break
+        end
+      end
+      let t8 = (i - 1 + (vd - band - v($out)[i-1])/(v($out)[i] - v($out)[i-1]))*h
+      if t8 - t4 lt wsel_hold
+        let wsel_hold = t8 - t4
+      end
+    else
+      let peak = vecmax(v($out)[i1,inext])
+      if peak gt wsel_peak
+        let wsel_peak = peak
+      end
+      if peak gt band
+        let wsel_events = wsel_events + 1
       end
     end
   end
   let k = k + 1
 end
-let idle_peak_v = idle_peak
+let wsel_peak_v = wsel_peak
 let settle_ns = (settle)*1e9
+let wsel_lead_ns = (wsel_first - settle)*1e9
+let wsel_hold_ns = (wsel_hold)*1e9
 let wlen_rise_ns = (wlen_rise)*1e9
 let wwlen_rise_ns = (wwlen_rise)*1e9
 let wwlen_gap_ns = (gap)*1e9
@@ -485,8 +560,11 @@ let rlat_lead_ns = (rlat_first - settle)*1e9
 echo capture_errors = $&capture_errors
 echo enable_errors = $&enable_errors
 echo idle_events = $&idle_events
-echo idle_peak_v = $&idle_peak_v
+echo wsel_events = $&wsel_events
+echo wsel_peak_v = $&wsel_peak_v
 echo settle_ns = $&settle_ns
+echo wsel_lead_ns = $&wsel_lead_ns
+echo wsel_hold_ns = $&wsel_hold_ns
 echo wlen_rise_ns = $&wlen_rise_ns
 echo wwlen_rise_ns = $&wwlen_rise_ns
 echo wwlen_gap_ns = $&wwlen_gap_ns
@@ -497,6 +575,7 @@ echo preb_after_wlen_ns = $&preb_after_wlen_ns
 echo rlat_rise_ns = $&rlat_rise_ns
 echo wlen_lead_ns = $&wlen_lead_ns
 echo rlat_lead_ns = $&rlat_lead_ns
+echo power_uw = $&power_uw
 quit
 .endc
 

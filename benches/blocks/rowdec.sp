@@ -3,6 +3,7 @@
 .options klu bypass=1
 
 VDD vdd 0 {vdd}
+VROW vrow 0 {vdd}
 
 * address steps 15, 0, 1 .. 15 at 8 ns; WLEN pulse about 1.1 ns after it
 VA2 a2s 0 pwl(
@@ -36,25 +37,25 @@ VEN wlens 0 pwl(
 + 125.2n 0)
 REN wlens wlen 1k
 
-XDUT a2 a3 a4 a5 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 kensel_rowdec
+XDUT a2 a3 a4 a5 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vrow 0 kensel_rowdec
 
 * WL wire
-CW0 wl0 0 20f
-CW1 wl1 0 20f
-CW2 wl2 0 20f
-CW3 wl3 0 20f
-CW4 wl4 0 20f
-CW5 wl5 0 20f
-CW6 wl6 0 20f
-CW7 wl7 0 20f
-CW8 wl8 0 20f
-CW9 wl9 0 20f
-CW10 wl10 0 20f
-CW11 wl11 0 20f
-CW12 wl12 0 20f
-CW13 wl13 0 20f
-CW14 wl14 0 20f
-CW15 wl15 0 20f
+CW0 wl0 0 30f
+CW1 wl1 0 30f
+CW2 wl2 0 30f
+CW3 wl3 0 30f
+CW4 wl4 0 30f
+CW5 wl5 0 30f
+CW6 wl6 0 30f
+CW7 wl7 0 30f
+CW8 wl8 0 30f
+CW9 wl9 0 30f
+CW10 wl10 0 30f
+CW11 wl11 0 30f
+CW12 wl12 0 30f
+CW13 wl13 0 30f
+CW14 wl14 0 30f
+CW15 wl15 0 30f
 
 * WL0: 16 cells storing 0, the read device on; WL15: 16 cells in checkerboard
 * every RBL precharged through 20 kOhm
@@ -222,7 +223,7 @@ Bwrong wrong 0 V = 0
 + + v(s15)*u({0.9*vdd} - v(wl15)) + (1-v(s15))*u(v(wl15) - 0.1)
 
 .tran 0.05n 128n
-.save v(wlen) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15) v(wrong)
+.save v(wlen) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15) v(wrong) i(vrow)
 
 * delays from WLEN at the pin, 50%, to WL at 90% (rise) and 10% (fall)
 .meas tran tr0 trig v(wlen) val={0.5*vdd} td=0n rise=1 targ v(wl0) val={0.9*vdd} td=0n rise=1
@@ -312,5 +313,13 @@ Bwrong wrong 0 V = 0
 .meas tran wl_fall_ns param='1e9*max(max(max(max(tf0,tf1),max(tf2,tf3)),max(max(tf4,tf5),max(tf6,tf7))),max(max(max(tf8,tf9),max(tf10,tf11)),max(max(tf12,tf13),max(tf14,tf15))))'
 .meas tran decode_errors param='w0+w1+w2+w3+w4+w5+w6+w7+w8+w9+w10+w11+w12+w13+w14+w15'
 .meas tran unselected_max_mv param='1e3*max(max(max(max(max(ub1,ub2),max(ub3,ub4)),max(max(ub5,ub6),max(ub7,ub8))),max(max(max(ub9,ub10),max(ub11,ub12)),max(max(ub13,ub14),max(ub15,ua0)))),max(max(max(max(ua1,ua2),max(ua3,ua4)),max(max(ua5,ua6),max(ua7,ua8))),max(max(max(ua9,ua10),max(ua11,ua12)),max(ua13,ua14))))'
+
+* supply: energy of a cycle with a new row, its power at 50 MHz, and the standby current from
+* the operating point (WLEN low, address 15)
+.meas tran irow avg i(vrow) from=8n to=128n
+.meas tran cycle_energy_pj param='-irow*vdd*8e-9/1e-12'
+.meas tran power_50mhz_uw param='-irow*vdd*8e-9*50e6/1e-6'
+.meas tran istandby find i(vrow) at=0
+.meas tran standby_na param='-istandby*1e9'
 
 .end

@@ -67,3 +67,39 @@ Fix: one macro whose array starts at 0 and is then written to 1111 word by word,
 With steps of up to 1 ns in the idle macro, the supply current rang by 10 to 35 uA from one time point to the next, and its average over the clock stop came out at -15 nA at tt. The post refuses a negative current, so the run failed rather than report it.
 
 Fix: the standby deck integrates with Gear's method, which gives a smooth current of 8 to 24 nA at tt, and its windows end before the inputs move for the next clocked cycle.
+
+## VVSS lead of 0.15 ns at sf from trapezoidal ringing
+
+The first cut's `macro` run gave a VVSS lead of 0.15 ns at sf, in the inverse writes of 1111 over stored 0s. The saved points were 0.3 to 0.5 ns apart there, and VVSS swung between 1.43 V and 1.77 V on a 1.62 V supply, with WL above the supply too. An RC circuit cannot overshoot like that: it was the trapezoidal rule ringing under the bench's loose tolerances (trtol of 20). VVSS dipped out of its 10% band, re-entered it at 2.07 ns and so counted as settled only 0.15 ns before WWL rose. The same ten cycles run alone, with those tolerances and Gear's method, gave a lead of 1.95 ns, with a real sag of 95 mV (5.9% of VDD) while the written cell fights the VVSS pull-up.
+
+Fix: `macro` integrates with Gear's method, as `standby` already did.
+
+## Replica first cut too close to the data column
+
+With a 17 fF MOS load on the replica's RBL, the replica reached its trip 1.44 times later than a data column at ss once the data column was extracted (0.74 ns against 1.07 ns from WL). The margin over 30 mismatch samples was 0.09 ns as mean less 3 sigma at ss, positive but thin against the 1.5 to 1.7 times that a cell at -4 sigma needs.
+
+Fix: the load is 30 fF (nfet gate 3.5/1), for 1.65 times at ss and 1.75 at ff.
+
+## Delay chain too slow without its capacitor loads
+
+The delay stages lost their 20 fF MOS-capacitor loads and became long-channel inverters. At l=0.6 um WLEN rose 2.87 ns after the edge at ss, 1.1 ns later than before.
+
+Fix: l=0.45 um, for WLEN at 2.1 ns at ss with the write window now opening before it.
+
+## Replica VVSS toggling in every cycle
+
+The replica's VVSS first followed the read flag, so in alternating reads and writes it charged and discharged the VVSS line, the driver's 11 um of gate and the 16 replica X nodes each cycle, 9.1 uW at tt.
+
+Fix: the read flag drives the replica cells' M8 gates (16 minimum gates), and the replica's VVSS driver is held on.
+
+## Benches probing inner nets of the drawn column
+
+With the drawn column in the macro, `snm` failed: its post looked for `v(xcol.xcell1.qb)`, while the extracted netlist names that net `xcell1_qb`, and ngspice wrote it under that name.
+
+Fix: the benches and the stimulus name inner nets as the extracted netlist does (`xcol.xcell1_qb`).
+
+## Column layout rule slips
+
+The first drawings of the column failed DRC in a few places: the tap rows sat 0.27 um from the cell edge where the diffusion reaches 0.125 um past it (difftap.3); contact centres at odd half-widths were rounded edge by edge (licon.3, via.1a); a 0.17 um contact sat on a 0.15 um poly bar (licon.1 in Magic); a gate contact stood 0.21 um from p diffusion (licon.9, psdm.5a); separate p implants were 0.17 to 0.23 um apart (psdm.1); and the rows of the foot sat too close to each other's gate pads (li.3, m1.2, ct.2).
+
+Fix: spacings measured from the diffusion, cut centres snapped to the 5 nm grid before sizing, 0.27 um poly pads around gate contacts, a 0.39 um gate bar where a contact is near p diffusion, one implant box per foot row, and the row pitch derived from the pad band.
