@@ -77,7 +77,7 @@ alter RFQB0 = 1m
 alter RFQB1 = 1m
 alter RFQB2 = 1m
 alter RFQB3 = 1m
-dc VFQB 0 $&supply 5m
+dc VFQB 0 $&supply 10m
 wrdata snm_qb.txt v(xrow.xcell.q) v(xwrite0.xcell.q) v(xwrite1.xcell.q) v(xcol.xcell2_q)
 alter RFQB0 = 1e12
 alter RFQB1 = 1e12
@@ -89,7 +89,7 @@ alter RFQ0 = 1m
 alter RFQ1 = 1m
 alter RFQ2 = 1m
 alter RFQ3 = 1m
-dc VFQ 0 $&supply 5m
+dc VFQ 0 $&supply 10m
 wrdata snm_q.txt v(xrow.xcell.qb) v(xwrite0.xcell.qb) v(xwrite1.xcell.qb) v(xcol.xcell1_qb)
 alter RFQ0 = 1e12
 alter RFQ1 = 1e12

@@ -74,15 +74,15 @@ def inverse_position(row):
 def macro_pattern():
     cycles = [idle(), idle()]
 
-    # checkerboard, then its inverse at one rotating word a row, then read-back
+    # Checkerboard, then its inverse at one rotating word a row, then read-back. Each word
+    # that takes the inverse is read just before, and the read-back reads the other 48 with
+    # the checkerboard, so every word is read holding it once.
     for address in range(WORDS):
         cycles.append(write(address, checkerboard_word(address)))
-    for address in range(WORDS):
-        cycles.append(read(address))
     inverse_words = [4 * row + inverse_position(row) for row in range(ROWS)]
     for address in inverse_words:
-        cycles.append(write(address, ALL_ONES ^ checkerboard_word(address)))
         cycles.append(read(address))
+        cycles.append(write(address, ALL_ONES ^ checkerboard_word(address)))
     for address in range(WORDS):
         cycles.append(read(address))
 

@@ -50,6 +50,19 @@ class PatternTest(unittest.TestCase):
         values = {stimulus.ALL_ONES ^ stimulus.checkerboard_word(4 * row + p) for row, p in enumerate(positions)}
         self.assertEqual(values, {0, stimulus.ALL_ONES})
 
+    def test_every_word_is_read_with_the_checkerboard_and_each_inverse_is_read(self):
+        memory, seen = {}, {}
+        for cycle in stimulus.macro_pattern():
+            if cycle.enable and cycle.write:
+                memory[cycle.address] = cycle.data
+            elif cycle.enable:
+                seen.setdefault(cycle.address, set()).add(memory[cycle.address])
+        for address in range(stimulus.WORDS):
+            self.assertIn(stimulus.checkerboard_word(address), seen[address])
+        for row in range(stimulus.ROWS):
+            address = 4 * row + stimulus.inverse_position(row)
+            self.assertIn(stimulus.ALL_ONES ^ stimulus.checkerboard_word(address), seen[address])
+
     def test_single_bit_words_are_written_and_read(self):
         cycles = stimulus.macro_pattern()
         written = {c.data for c in cycles if c.enable and c.write}
