@@ -14,8 +14,9 @@ JOBS ?= $(shell awk -v cores=$$(nproc) -v peak=$(RUN_PEAK_KB) '/MemTotal/ { tota
 	/MemAvailable/ { available = $$2 } END { jobs = int((available - total / 5) / peak); \
 	if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
-CROSSINGS := ss_cold,ff_hot_low,ff_cold_high,ss_low_cap,ff_high_cap
+CROSSINGS := ss_cold,ff_hot_low,ff_cold_high
 CROSSING_BENCHES := ctrl rowdec readmux coldrv wm snm replica droop access
+WIRING_BENCHES := snm replica droop access
 
 .PHONY: all generated layout layout-png macro crossings test unit signoff pending times clean
 
@@ -36,8 +37,17 @@ macro: generated layout
 
 # once, outside CI; the results go in doc/crossings.md
 crossings: generated layout
+	$(SIGNOFF) extract signoff/kensel_column.toml
+	for factor in 1.00 0.90 1.10; do \
+		$(PYTHON) tools/scale_wiring.py build/extracted/kensel_column.spice $$factor \
+			build/crossings/kensel_column_x$$factor.spice || exit 1; \
+	done
 	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
-		-j $(JOBS) --out build/crossings
+		-j $(JOBS) --out build/crossings/supply
+	$(SIGNOFF) sim crossings/crossings.toml $(WIRING_BENCHES) --corner ss_low_cap -D wiring=0.90 \
+		--samples 0 -j $(JOBS) --out build/crossings/low_wiring
+	$(SIGNOFF) sim crossings/crossings.toml $(WIRING_BENCHES) --corner ff_high_cap -D wiring=1.10 \
+		--samples 0 -j $(JOBS) --out build/crossings/high_wiring
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -v

@@ -9,6 +9,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tools"))
 
 import make_macro  # noqa: E402
+import scale_wiring  # noqa: E402
 import stimulus  # noqa: E402
 
 
@@ -94,6 +95,19 @@ class PatternTest(unittest.TestCase):
             self.assertEqual(level(edge - stimulus.SETUP_NS + 0.01), value)
             self.assertEqual(level(edge + stimulus.HOLD_NS - 0.01), value)
             self.assertEqual(level(edge + stimulus.HOLD_NS + stimulus.EDGE_NS + 0.01), 1 - value)
+
+
+class ScaleWiringTest(unittest.TestCase):
+    def test_capacitors_are_scaled_and_devices_kept(self):
+        text = "* column\nCw0 PREB RBL 2e-17\nX1 a b c d sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\nc1 a 0 1e-15\n"
+        lines = scale_wiring.scaled(text, 1.1).splitlines()
+        self.assertAlmostEqual(float(lines[1].split()[3]), 2.2e-17)
+        self.assertEqual(lines[2], "X1 a b c d sky130_fd_pr__nfet_01v8 w=0.42 l=0.15")
+        self.assertAlmostEqual(float(lines[3].split()[3]), 1.1e-15)
+
+    def test_a_netlist_without_capacitors_fails(self):
+        with self.assertRaises(SystemExit):
+            scale_wiring.scaled("X1 a b c d nfet w=1\n", 0.9)
 
 
 if __name__ == "__main__":

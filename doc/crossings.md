@@ -1,0 +1,34 @@
+# Crossings
+
+The specification's ranges allow corners that the five sign-off corners leave out. `make crossings` runs each block's shortest bench once, outside CI, from `crossings/crossings.toml`, with no mismatch:
+
+| Crossing | Devices | Supply | Temperature | Drawn wiring |
+|---|---|---|---|---|
+| `ss_cold` | ss | 1.62 V | -40 C | nominal |
+| `ff_hot_low` | ff | 1.62 V | 85 C | nominal |
+| `ff_cold_high` | ff | 1.98 V | -40 C | nominal |
+| `ss_low_cap` | ss | 1.62 V | 85 C | 0.90 times nominal |
+| `ff_high_cap` | ff | 1.98 V | 85 C | 1.10 times nominal |
+
+The kit's minimum and maximum RC rules put metal 1 and metal 2 area capacitance at 0.91 to 0.94 and 1.07 to 1.10 times nominal, so the two wiring crossings scale every capacitor of the extracted column by 0.90 and 1.10 (`tools/scale_wiring.py`). signoff's `cap` key on a corner did not move the extracted column at all (the first run gave exactly the ss and ff figures), because it sets the kit's passive devices, and the column has none. Only the benches that hold the drawn column (`snm`, `replica`, `droop`, `access`) run at the wiring crossings; the block benches carry estimated loads, which do not scale.
+
+## Results
+
+Run X1 is `make crossings` on commit `8acd59e` for the three supply and temperature crossings, 2026-12-23 05:14 to 05:23. Run X2 is the two wiring crossings on the same sources with `tools/scale_wiring.py` added, 05:28 to 05:32. Nothing failed.
+
+| Bench | Figure | `ss_cold` | `ff_hot_low` | `ff_cold_high` | `ss_low_cap` | `ff_high_cap` |
+|---|---|---|---|---|---|---|
+| `ctrl` | capture, enable, idle and WSEL errors | 0 | 0 | 0 | | |
+| `ctrl` | `wsel_lead_ns`, WSEL rise after the last registered output | 0.36 | 0.37 | 0.17 | | |
+| `ctrl` | `wwlen_gap_ns`, WWLEN after WLEN | 0.89 | 0.75 | 0.42 | | |
+| `rowdec` | wrong rows | 0 | 0 | 0 | | |
+| `rowdec` | WLEN at half to WL at 90%, ns | 0.45 | 0.34 | 0.24 | | |
+| `readmux` | wrong outputs | 0 | 0 | 0 | | |
+| `coldrv` | cell states that differ from tt (of 112) | 0 | 0 | 0 | | |
+| `wm` | write margin, mV | 671 | 776 | 1039 | | |
+| `snm` | half-select margin, mV | 576 | 566 | 673 | 576 | 642 |
+| `replica` | RDONE after the data column's SO, ns | 0.45 | 0.33 | 0.22 | 0.54 | 0.24 |
+| `droop` | RBL droop, mV | 17.6 | 19.0 | 19.4 | 23.6 | 21.6 |
+| `access` | read access, ns | 4.57 | 3.23 | 2.07 | 4.49 | 2.32 |
+
+Every block works at every crossing, and every figure holds its row's limit there. The read access at ss and -40 C (4.57 ns) is slower than at the sign-off ss corner (4.50 ns at 85 C) and misses the 4 ns stretch like it. The tightest timing is fast and cold at high supply, where the write window opens 0.17 ns after the last registered output settles and WWLEN follows WLEN by 0.42 ns; both still hold the order of events. No case is kept as a new row: the crossings add no failing case.
