@@ -10,7 +10,7 @@ VLOAD vload 0 pwl(0 0 20.0n {vdd})
 .include benches/q_loads.inc
 
 .options klu bypass=1
-.tran 0.1n 340.5n
+.tran 0.1n 280.5n
 
 .control
 save v(clk) v(q0) v(q1) v(q2) v(q3)

@@ -111,7 +111,8 @@ def access_pattern():
     words = {0: 0b0000, 21: 0b1111, 42: 0b0101, 63: 0b1010}
     cycles = [idle(), idle()]
     cycles += [write(address, value) for address, value in words.items()]
-    cycles += [read(0), read(21), read(0), read(21), read(42), read(63), read(42), read(63)]
+    # every bit rises and falls at least once
+    cycles += [read(0), read(21), read(42), read(63), read(0)]
     cycles.append(idle())
     return cycles
 

@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed twice before any circuit existed, by readers who had only the
 specification and the plan. The first review found ten faults (rows 1 to 10) and the
-second three more (rows 11 to 13). Each row gives the failing case, its severity, what was
-done, and the bench or run that covers it. Figures named here come from the runs listed in
-the results table of the README.
+second three more (rows 11 to 13). The first cut was then reviewed in its waveforms
+(rows 14 to 18), and the replica change that came of it was reviewed before it was built
+(rows 19 to 24). Each row gives the failing case, its severity, what was done, and the
+bench or run that covers it. Figures named here come from the runs listed in the results
+table of the README.
 
 .. list-table::
    :header-rows: 1
@@ -119,3 +121,133 @@ the results table of the README.
      - ``macro`` holds every input valid only from 1.0 ns before to 0.1 ns after each
        edge, and inverted outside, at every corner. The self-test controller's output
        constraints are not built yet and are listed in ``signoff/pending``.
+
+Review of the changes after the first cut
+-----------------------------------------
+
+The first cut was read in its waveforms, and the plan was changed for what showed there
+and for the drawn column. One reviewer with no part in the plan then read the changed plan
+by hand, and found rows 14 to 18 below (the review's cases for the model and the self-test
+come with those parts).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 14
+     - ``VVSS`` of a column was ``WSEL AND D`` as a level. At ss, writing word 21 after
+       word 0, ``DQ0`` rose 0.4 ns before ``WSEL0`` fell, so ``VVSS`` of column 0 pulsed to
+       VDD for 0.5 ns and X of its stored-0 cells followed to 0.87 V.
+     - serious
+     - ``WSEL`` is gated by a write window, ``WEN = CE AND WE AND`` a tap of the delay
+       chain that rises after the registered address, data and column selects have
+       settled and falls a stage chain after the falling edge. Every ``WSEL`` is low while
+       the registers change, and ``VVSS`` of the written column holds until its ``WWL``
+       and ``WWLB`` are down.
+     - ``macro`` prints ``vvss_idle_mv``, the peak ``VVSS`` over each cycle of every
+       column that the cycle does not write, held at 10% of VDD by the own row
+       ``vvss_idle``: RESULT_IDLE. The ``ctrl`` block bench prints ``wsel_lead_ns``,
+       the time from the last registered output settling to the first ``WSEL`` rise
+       (0.25 ns at ff, 0.47 ns at ss), and ``wsel_events``, 0 at every corner.
+   * - 15
+     - ``RLAT`` opened the latch while the selected ``RBL`` was still precharged, so in a
+       read of 0 after a 0 the ``Q`` outputs pulsed to VDD for 0.4 ns.
+     - serious
+     - A replica column times ``RLAT = WLEN AND RDEN AND RDONE``.
+     - ``macro`` prints ``q_pulses``, every crossing of VDD/2 by a ``Q`` bit beyond the one
+       that a read needs, held at 0 by the own row ``q_pulses``: RESULT_Q. A unit test
+       plants a 0.4 ns pulse in a read and in an idle cycle.
+   * - 16
+     - The replica must be slower than the slowest of 256 cells, and ``macro`` cannot
+       carry mismatch.
+     - serious
+     - The ``replica`` bench: one extracted data column and the replica on one decoder
+       with the row load, 30 fixed-seed samples.
+     - Own row ``replica_margin``, at least 0 ns as mean less 3 sigma at ss, ff and fs:
+       RESULT_REPLICA.
+   * - 17
+     - Power: 290 uW, plus the replica and the drawn wires, against 300 uW.
+     - serious
+     - ``WWLEN`` gated by the write flag, delay stages without capacitor loads, smaller
+       clock buffers, flip-flops and drivers, a row decoder that drives ``WL`` through
+       two gates, and a replica that discharges in reads only.
+     - ``power`` at tt: 228 uW on the schematic with the first cut's estimated wire
+       loads (run D2), RESULT_POWER extracted.
+   * - 18
+     - CI time and memory: at 3 GB a ``macro`` run, eight runs fill the machine, and a
+       2-core machine may run past CI's two hours.
+     - moderate
+     - The faults aim at ``wm`` and the drawn column, not at ``macro``. ``make test``
+       sizes its parallel runs from the measured peak of one ``macro`` run (2.9 GB),
+       leaving a fifth of the memory free.
+     - ``make times`` prints each bench's time and the CPU-minutes of the whole run:
+       RESULT_CPU.
+
+Review of the replica change
+----------------------------
+
+Before it was built, the replica change (replica column, write window for ``WSEL``,
+write-gated ``WWLEN``) went to one reviewer who had only the specification, the plan and
+the change. The reviewer worked each case with small ngspice probes of its own on the
+kit's models, with the kit's mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 19
+     - With a 20 fF load the replica is faster than a data cell at +4 sigma against the
+       replica at -3 sigma: -69 ps at fs and -40 C, -45 ps at ss and -40 C.
+     - serious
+     - The replica's ``RBL`` carries 30 fF more (nfet gate 3.5/1). With the extracted
+       data column it reaches its trip 1.76 times later than the data column at ss,
+       1.81 at ff and 1.75 at fs.
+     - ``replica_margin`` at ss, ff and fs (-40 C): RESULT_REPLICA. ``make crossings``
+       runs the bench at ss and -40 C.
+   * - 20
+     - Mean less 3 sigma of the difference is about 4.9 sigma of a data cell, where the
+       need is 4 sigma of the data cell and 3 of the replica; 30 samples cannot resolve a
+       skewed tail.
+     - moderate
+     - The row stays on the difference, since a row takes one statistic of one figure.
+       The bench also prints the data and replica times, and from the same 30 samples
+       the replica's mean less 3 sigma stands after the data's mean plus 4 sigma by
+       0.19 ns at ss, 0.16 ns at ff and 0.10 ns at fs (run D3).
+     - ``replica`` bench, run D3; the tail beyond 30 samples is not resolved.
+   * - 21
+     - ``VVSS`` now rises only after the write window opens, which uses up the lead
+       unless ``WWLEN`` moves.
+     - serious
+     - ``WWLEN`` is two stages later in the chain (8 stages, the last two long).
+     - ``vvss_lead`` at every corner: RESULT_LEAD.
+   * - 22
+     - The window tap races the decoded column select rather than the flip-flops.
+     - moderate
+     - The window is four chain stages after the clock, and the ``ctrl`` bench measures
+       the first ``WSEL`` rise against the last of every registered output, the column
+       selects included.
+     - ``ctrl`` block bench: ``wsel_lead_ns`` 0.25 ns at ff, 0.29 ns at tt, 0.47 ns at
+       ss; ``vvss_idle`` in ``macro``.
+   * - 23
+     - The replica's energy was understated: its ``VVSS`` line and the X nodes of its 16
+       cells toggled in every read and write, about 10 uW.
+     - minor
+     - The read flag drives the replica cells' M8 gates, and the replica's ``VVSS``
+       driver is held on.
+     - Measured 9.1 uW before, RESULT_REPLICA_POWER after (``power`` with one supply a
+       block, run D1 and D4).
+   * - 24
+     - Standby depends on the last access: after a read the replica's ``VVSS`` stays low.
+     - minor
+     - ``standby`` stops the clock once after a read and once after an idle cycle.
+     - ``standby`` at ff and tt: RESULT_STANDBY.

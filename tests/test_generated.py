@@ -64,6 +64,15 @@ class PatternTest(unittest.TestCase):
             address = 4 * row + stimulus.inverse_position(row)
             self.assertIn(stimulus.ALL_ONES ^ stimulus.checkerboard_word(address), seen[address])
 
+    def test_access_reads_move_every_bit_both_ways(self):
+        words = [word for _, word in stimulus.expected_outputs(stimulus.access_pattern())]
+        shown = [a for a, b in zip(words, [None] + words) if a != b]
+        for bit in range(stimulus.BITS):
+            levels = [(word >> bit) & 1 for word in shown]
+            moves = list(zip(levels, levels[1:]))
+            self.assertIn((0, 1), moves)
+            self.assertIn((1, 0), moves)
+
     def test_single_bit_words_are_written_and_read(self):
         cycles = stimulus.macro_pattern()
         written = {c.data for c in cycles if c.enable and c.write}

@@ -2,7 +2,7 @@
 
 Kensel is a 256-bit synchronous SRAM macro for SKY130: 64 words of 4 bits in a 16 by 16 array of cross-point 8T cells, running at 50 MHz from 1.8 V, meant as the scratchpad beside a microcontroller's CPU. The four bits of a word sit four columns apart, so an upset of up to four adjacent cells hits each word at most once and stays correctable. The cross-point cell makes that interleaving possible: its write word lines run along the columns, so the cells of the selected row that are not written only see a read.
 
-Every transistor is an `nfet_01v8` or a `pfet_01v8` in hand-written SPICE, with junction areas and estimated wire loads. The macro has no drawn layout yet, so every figure below is from the schematic.
+Every transistor is an `nfet_01v8` or a `pfet_01v8` in hand-written SPICE, with junction areas. The bit column is drawn with a `klayout.db` script, passes DRC and LVS, and every macro bench simulates sixteen extracted columns; the rest of the macro is schematic, with estimated wire loads.
 
 ## Block diagram
 
@@ -10,14 +10,18 @@ Every transistor is an `nfet_01v8` or a `pfet_01v8` in hand-written SPICE, with 
  CLK CE WE A[5:0] D[3:0]
         |
  +-------------+ AQ[5:2], WLEN  +---------------+ WL[15:0]
- | kensel_ctrl |--------------->| kensel_rowdec |-----------------------+
- |             |                +---------------+                       |
- | input flops |  WSEL[3:0] DQ[3:0] WWLEN WLEN                          v
- | clock, WLEN |---------------> 16 x kensel_coldrv ---> 16 x kensel_column
- | and WWLEN   |                 WWL WWLB VVSSB RBL       16 kensel_bitcell
- | delay chains|  PREB                                    kensel_precharge
+ | kensel_ctrl |--------------->| kensel_rowdec |----------------------------+
+ |             |                +---------------+                            |
+ | input flops |  WSEL[3:0] DQ[3:0] WWLEN WLEN                               v
+ | clock, delay|---------------> 16 x kensel_coldrv ---> 16 x kensel_column (drawn)
+ | chain, write|                 WWL WWLB VVSSB RBL       16 kensel_bitcell
+ | window      |  PREB                                    kensel_precharge
  |             |----------------------------------------> kensel_vvss_driver
- |             |  CS[3:0] RLAT                            kensel_sense
+ |             |                                          kensel_sense
+ |             |  RDEN                                                       |
+ |             |----------------------------------------> kensel_replica <---+
+ |             |<------------------------------------------- RDONE
+ |             |  CS[3:0] RLAT
  |             |----------------> 4 x kensel_readmux <--------- SO[15:0]
  +-------------+                        |
                                         v
@@ -27,12 +31,15 @@ Every transistor is an `nfet_01v8` or a `pfet_01v8` in hand-written SPICE, with 
 | Block | Subcircuit | Devices | Job |
 |---|---|---|---|
 | Cell | `kensel_bitcell` | 8 | cross-point 8T cell |
-| Column | `kensel_column` | 16 cells + 6 | 16 cells, RBL precharge with half keeper, VVSS driver, sense stage |
-| Row decoder | `kensel_rowdec` | 192 | NAND2 predecoders, NOR3 with WLEN, WL drivers |
+| Column | `kensel_column` | 134 | 16 cells, RBL precharge with half keeper, VVSS driver, sense stage; drawn |
+| Replica column | `kensel_replica` | 71 | 16 cells that discharge RBL in reads, with the column's precharge, sense and VVSS driver and 30 fF of extra RBL load; gives `RDONE` |
+| Row decoder | `kensel_rowdec` | 112 | NOR2 and NAND2 predecoders, a NAND2 with WLEN for each low line, a NOR2 row driver on a group supply |
 | Column driver | `kensel_coldrv` | 29 | data-aware WWL, WWLB and VVSSB, RBL write pull-down |
 | Read mux | `kensel_readmux` | 50 | 4:1 mux of the sense outputs, output latch, Q driver |
-| Control | `kensel_ctrl` | 398 | input flip-flops, clock buffer, WLEN and WWLEN delay chains, column select |
-| Top | `kensel_macro` | 3,398 | all of the above with row and control wire loads |
+| Control | `kensel_ctrl` | 398 | input flip-flops, clock buffer, delay chain, write window, WLEN, WWLEN, RLAT and PREB |
+| Top | `kensel_macro` | 3,389 | all of the above with the control and decoder wire loads |
+
+A cycle runs as follows. The rising edge samples the inputs and turns the precharge off. Four delay stages later the write window opens (`WEN`), once the registered address, data and column selects have settled, and the written column's `WSEL` drives its `VVSS`. Two stages later `WLEN` and the selected `WL` rise, and after two long-channel stages `WWLEN` raises the written column's `WWL` or `WWLB`. In a read, the replica column's cell on the selected row discharges its heavier `RBL`, and its sense output `RDONE` opens the output latch (`RLAT = WLEN AND RDEN AND RDONE`) once every data sense stage has resolved, so `Q` moves once. The falling edge ends `WLEN`, `WWLEN` and `RLAT`; the write window closes a chain later, after the write lines are down, and the precharge restores every `RBL` in the low phase.
 
 ## Ports and timing
 
@@ -82,16 +89,19 @@ The whole of run A took 22 minutes on eight cores. Each ngspice run of the whole
 
 ## Using it
 
-`make` regenerates the netlist and stimulus and runs the acceptance pattern on the whole macro at the typical corner, printing its figures. `make test` runs what CI runs: the unit tests of the bench scripts, `signoff run` on every configuration in `signoff/`, the wall time of each bench and the pending list. A fresh machine needs only `.ci/run`, which installs what is missing and calls `make test`.
+`make` regenerates the netlist and stimulus, draws the column and runs the acceptance pattern on the whole macro at the typical corner, printing its figures. `make test` runs what CI runs: the unit tests of the bench scripts, `signoff run` on every configuration in `signoff/`, the time of each bench and the CPU-minutes of the whole run (`make times`), and the pending list. A fresh machine needs only `.ci/run`, which installs what is missing and calls `make test`. `make crossings` runs the crossings of `doc/crossings.md`, outside CI, and `make layout-png` redraws `doc/kensel_column.png`.
 
-The project needs the sign-off command `signoff`, installed on the machine, with ngspice and the SKY130 kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs the sign-off command `signoff`, installed on the machine, with ngspice, Magic, Netgen, KLayout and the SKY130 kit under `$PDK_ROOT`, and a Python with the `klayout` module in `$PYTHON_EXE`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 | Path | Contents |
 |---|---|
 | `spice/` | one subcircuit a file; `kensel_macro.spice` is written by `tools/make_macro.py` |
+| `layout/` | `kensel_column.py`, which draws the bit column into `build/layout/` |
 | `benches/` | one ngspice deck a figure group, with the scripts that read their waveforms |
 | `benches/stimulus/` | PWL sources and initial states, written by `benches/stimulus.py` |
 | `benches/blocks/` | block benches used while designing, run with `signoff sim` |
-| `signoff/` | the configuration, the copied limits and the pending list |
-| `doc/` | the design review table and the notes on design failures |
-| `tests/` | known-answer tests of the bench scripts |
+| `signoff/` | the two configurations, the copied limits and the pending list |
+| `crossings/` | the configuration of the crossings, which CI does not run |
+| `doc/` | the design review, the crossings, the notes on design failures and the picture of the column |
+| `tests/` | known-answer tests of the bench scripts and tools; `tests/faults/` holds the planted faults |
+| `tools/` | the macro netlist writer, the bench timer, the wiring scaler and the layout picture script |

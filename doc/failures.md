@@ -103,3 +103,15 @@ Fix: the benches and the stimulus name inner nets as the extracted netlist does 
 The first drawings of the column failed DRC in a few places: the tap rows sat 0.27 um from the cell edge where the diffusion reaches 0.125 um past it (difftap.3); contact centres at odd half-widths were rounded edge by edge (licon.3, via.1a); a 0.17 um contact sat on a 0.15 um poly bar (licon.1 in Magic); a gate contact stood 0.21 um from p diffusion (licon.9, psdm.5a); separate p implants were 0.17 to 0.23 um apart (psdm.1); and the rows of the foot sat too close to each other's gate pads (li.3, m1.2, ct.2).
 
 Fix: spacings measured from the diffusion, cut centres snapped to the 5 nm grid before sizing, 0.27 um poly pads around gate contacts, a 0.39 um gate bar where a contact is near p diffusion, one implant box per foot row, and the row pitch derived from the pad band.
+
+## Row decoder too slow at first in its low-power forms
+
+To cut the decoder's 41 uW, WLEN first went through a NAND3, an inverter, a row NAND2 and the WL inverter; power fell to 17.6 uW, but WL fell 0.48 ns after WLEN at ss, because the fall path held two pfet pull-ups. A row pfet fed from the WLEN-gated low predecode line rose in 0.51 ns (two pfets in series and a stage more), and a row inverter under a NAND3 of A2, A3 and WLEN in 0.49 ns, with its group supply dropping 150 mV through an 8 um pfet. One WLEN foot shared by the four enable gates was 40 ps slower and 7% more costly. Sized for 20 fF of row wire, the final decoder rose in 0.48 ns at ss on the 28 fF that the drawn column gives.
+
+Fix: A2 and A3 are predecoded first, so the WLEN gate is a NAND2 on each of the four low lines; each row is a NOR2 on its low line and its group's high predecode, with a shared 20 um pull-up that switches only at group changes; the decoder is sized for 30 fF of row wire. WLEN reaches WL through two gates, in 0.37 ns at ss with 20 fF, at 20.8 uW.
+
+## CI over its CPU budget with the drawn column
+
+The first whole run with sixteen extracted columns used 204 CPU-minutes against 180: each `macro` run took 26 minutes, 6 s a cycle where the schematic took 4.2 s, and each `snm` sample 10 s, mostly in its two DC sweeps, which solve the whole column at every point. Looser tolerances gained under 10% on a short probe.
+
+Fix: the acceptance pattern reads each word that takes the inverse just before the inverse write, and the read-back reads the other 48 with the checkerboard, so every word is still read holding it; the separate read pass of all 64 words and the read right after each inverse write are gone (260 cycles to 196). The `snm` sweeps step 10 mV, not 5 mV, which moved the figure by 0.2 mV.
