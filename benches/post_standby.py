@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Standby current with the clock stopped, array all 0 and then all 1; the larger of the two."""
+"""Standby current with the clock stopped, after a read and after an idle cycle, with the
+array at all 0 (standby0.txt) and at all 1 (standby1.txt); the largest of the four."""
 
 import stimulus
 import waves
@@ -7,10 +8,11 @@ from waves import WaveError
 
 NS = 1e-9
 BEFORE_INPUTS_NS = stimulus.SETUP_NS + stimulus.EDGE_NS + 0.8
+STATES = ("standby0.txt", "standby1.txt")
 
 
-def standby_current(table, cycles, vdd):
-    """Mean supply current over the settled part of each clock stop; the larger.
+def stop_currents(table, cycles, vdd):
+    """Mean supply current over the settled part of each clock stop.
 
     Each window ends before the inputs move for the next clocked cycle.
     """
@@ -24,14 +26,18 @@ def standby_current(table, cycles, vdd):
         raise WaveError(f"{len(currents)} clock stops, not 2")
     if min(currents) <= 0:
         raise WaveError(f"a supply current is not positive: {currents}")
-    return max(currents)
+    return currents
 
 
-def compute(table=None, cycles=None, vdd=None):
+def compute(tables=None, cycles=None, vdd=None):
     cycles = stimulus.standby_pattern() if cycles is None else cycles
     vdd = waves.supply() if vdd is None else vdd
-    table = waves.read_table(waves.run_folder() / "standby.txt") if table is None else table
-    return {"i_standby_ua": standby_current(table, cycles, vdd) * 1e6}
+    if tables is None:
+        tables = [waves.read_table(waves.run_folder() / name) for name in STATES]
+    if len(tables) != len(STATES):
+        raise WaveError(f"{len(tables)} array states, not {len(STATES)}")
+    currents = [current for table in tables for current in stop_currents(table, cycles, vdd)]
+    return {"i_standby_ua": max(currents) * 1e6}
 
 
 if __name__ == "__main__":

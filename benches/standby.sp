@@ -1,6 +1,7 @@
-* Kensel macro: standby current, clock stopped low, array all 0 and then all 1
+* Kensel macro: standby current, clock stopped after a read and after an idle cycle, array all 0 and all 1
 
 .include spice/kensel_macro.spice
+.param state = 0
 .include benches/stimulus/standby.inc
 
 XMACRO clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3 vdd 0 kensel_macro
@@ -9,17 +10,21 @@ XMACRO clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3 vdd 0 kensel_macro
 VLOAD vload 0 {vdd}
 .include benches/q_loads.inc
 
-* The macro bench's tolerances, for the 64 writes between the two stops. Gear, because
-* the trapezoidal rule rang by tens of uA in the idle supply current at these steps.
+* The macro bench's tolerances. Gear, because the trapezoidal rule rang by tens of uA in
+* the idle supply current at these steps.
 .options klu bypass=1 method=gear reltol=2e-3 vntol=1e-5 abstol=1e-11 trtol=20
-.tran 1n 1840.0n
+.tran 1n 520.0n
 
 .control
 save i(vdd) v(clk)
-run
 set wr_singlescale
 set wr_vecnames
-wrdata standby.txt v(clk) i(vdd)
+run
+wrdata standby0.txt v(clk) i(vdd)
+alterparam state = 1
+reset
+run
+wrdata standby1.txt v(clk) i(vdd)
 .endc
 
 .end

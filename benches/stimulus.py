@@ -141,16 +141,15 @@ STANDBY_SETTLE = 5
 
 
 def standby_pattern():
-    """Array at 0, a few accesses, clock stopped; then every word written 1111, clock stopped.
+    """A read, the clock stopped, an idle cycle, the clock stopped again.
 
-    Each stop follows a cycle that writes nothing, so every VVSS is back at 0. The first
-    follows a read, which leaves the read flag and the replica's M8 gates high; the second
-    follows an idle cycle.
+    The deck runs it twice, with the array preset to all 0 and to all 1. Neither stop
+    follows a write, so every VVSS is back at 0; the read leaves the read flag and the
+    replica's M8 gates high.
     """
-    cycles = [idle(), idle(), write(0, 0), read(0)]
+    cycles = [idle(), idle(), read(0)]
     cycles += [stopped()] * STANDBY_STOP
-    cycles += [write(address, ALL_ONES) for address in range(WORDS)]
-    cycles += [read(0), idle()]
+    cycles += [idle()]
     cycles += [stopped()] * STANDBY_STOP
     return cycles
 
@@ -309,6 +308,16 @@ def uniform_array(value):
     return [[value] * COLUMNS for _ in range(ROWS)]
 
 
+def state_conditions():
+    """Every cell holds the deck's parameter state (0 or 1), as .ic lines."""
+    lines = []
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            cell = f"xmacro.xcol{column}.xcell{row}"
+            lines.append(f".ic v({cell}_q)={{state*vdd}} v({cell}_qb)={{(1-state)*vdd}}")
+    return lines
+
+
 # files
 
 def stimulus_files():
@@ -317,7 +326,7 @@ def stimulus_files():
         "macro": sources(macro_pattern(), scramble=True),
         "access": sources(access_pattern()),
         "droop": sources(droop_pattern(), ramp=False) + array_conditions(droop_array()),
-        "standby": sources(standby_pattern(), ramp=False) + array_conditions(uniform_array(0)),
+        "standby": sources(standby_pattern(), ramp=False) + state_conditions(),
         "power": sources(power_pattern(), ramp=False) + array_conditions(uniform_array(0)),
     }
     return {name: "\n".join([header, *lines, ""]) for name, lines in files.items()}

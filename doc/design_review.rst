@@ -107,9 +107,9 @@ table of the README.
      - Standby current depends on the stored data and on a VVSS left high by a last
        write 1, and the bench left both open.
      - moderate
-     - ``standby`` starts with the array at 0, stops the clock after a cycle that writes
-       nothing, then writes 1111 to every word and stops the clock again; it reports the
-       larger of the two settled currents.
+     - ``standby`` runs twice, with the array preset to all 0 and to all 1, and in each
+       run stops the clock after a read and after an idle cycle, neither of which writes;
+       it reports the largest of the four settled currents.
      - ``standby`` at ff and tt.
    * - 13
      - Setup and hold at the pins were neither budgeted nor tested. A macro clock buffer
@@ -168,7 +168,7 @@ come with those parts).
      - serious
      - The ``replica`` bench: one extracted data column and the replica on one decoder
        with the row load, 30 fixed-seed samples.
-     - Own row ``replica_margin``, at least 0 ns as mean less 3 sigma at ss, ff and fs:
+     - Own row ``replica_margin``, at least 0 ns as mean less 3 sigma at ss and ff:
        RESULT_REPLICA.
    * - 17
      - Power: 290 uW, plus the replica and the drawn wires, against 300 uW.
@@ -177,7 +177,7 @@ come with those parts).
        clock buffers, flip-flops and drivers, a row decoder that drives ``WL`` through
        two gates, and a replica that discharges in reads only.
      - ``power`` at tt: 228 uW on the schematic with the first cut's estimated wire
-       loads (run D2), RESULT_POWER extracted.
+       loads (run P2), RESULT_POWER extracted.
    * - 18
      - CI time and memory: at 3 GB a ``macro`` run, eight runs fill the machine, and a
        2-core machine may run past CI's two hours.
@@ -212,8 +212,8 @@ kit's models, with the kit's mismatch.
      - The replica's ``RBL`` carries 30 fF more (nfet gate 3.5/1). With the extracted
        data column it reaches its trip 1.76 times later than the data column at ss,
        1.81 at ff and 1.75 at fs.
-     - ``replica_margin`` at ss, ff and fs (-40 C): RESULT_REPLICA. ``make crossings``
-       runs the bench at ss and -40 C.
+     - ``replica_margin`` at ss and ff: RESULT_REPLICA. Run P3 ran the same 30 samples at
+       fs and -40 C too: 0.19 ns. ``make crossings`` runs the bench at ss and -40 C.
    * - 20
      - Mean less 3 sigma of the difference is about 4.9 sigma of a data cell, where the
        need is 4 sigma of the data cell and 3 of the replica; 30 samples cannot resolve a
@@ -222,8 +222,8 @@ kit's models, with the kit's mismatch.
      - The row stays on the difference, since a row takes one statistic of one figure.
        The bench also prints the data and replica times, and from the same 30 samples
        the replica's mean less 3 sigma stands after the data's mean plus 4 sigma by
-       0.19 ns at ss, 0.16 ns at ff and 0.10 ns at fs (run D3).
-     - ``replica`` bench, run D3; the tail beyond 30 samples is not resolved.
+       0.19 ns at ss, 0.16 ns at ff and 0.10 ns at fs (run P3).
+     - ``replica`` bench, run P3; the tail beyond 30 samples is not resolved.
    * - 21
      - ``VVSS`` now rises only after the write window opens, which uses up the lead
        unless ``WWLEN`` moves.
@@ -245,9 +245,10 @@ kit's models, with the kit's mismatch.
      - The read flag drives the replica cells' M8 gates, and the replica's ``VVSS``
        driver is held on.
      - Measured 9.1 uW before, RESULT_REPLICA_POWER after (``power`` with one supply a
-       block, run D1 and D4).
+       block, runs P1 and P4).
    * - 24
      - Standby depends on the last access: after a read the replica's ``VVSS`` stays low.
      - minor
-     - ``standby`` stops the clock once after a read and once after an idle cycle.
+     - ``standby`` stops the clock once after a read and once after an idle cycle, with
+       the array at all 0 and at all 1.
      - ``standby`` at ff and tt: RESULT_STANDBY.

@@ -250,10 +250,9 @@ class DroopTest(unittest.TestCase):
 
 
 class StandbyTest(unittest.TestCase):
-    cycles = [idle(), read(0), stimulus.stopped(), *[stimulus.stopped()] * 6, write(0, 15), idle(),
-              *[stimulus.stopped()] * 7]
+    cycles = [idle(), read(0), *[stimulus.stopped()] * 7, idle(), *[stimulus.stopped()] * 7]
 
-    def run_post(self, first_ua, second_ua, clock_in_window=False):
+    def state_table(self, first_ua, second_ua, clock_in_window=False):
         (a, b), (c, d) = stimulus.standby_windows(self.cycles)
         stop = stimulus.stop_ns(self.cycles)
         current = [(0.0, -50e-6), (stimulus.edge_ns(a) - 1, -first_ua * 1e-6),
@@ -262,20 +261,29 @@ class StandbyTest(unittest.TestCase):
         for n, cycle in enumerate(self.cycles):
             if cycle.clocked or (clock_in_window and n == c + 1):
                 edges += [(stimulus.edge_ns(n), VDD), (stimulus.edge_ns(n) + 10, 0.0)]
-        return post_standby.compute(table(stop, {"v(clk)": edges, "i(vdd)": current}),
-                                    self.cycles, VDD)["i_standby_ua"]
+        return table(stop, {"v(clk)": edges, "i(vdd)": current})
 
-    def test_larger_array_current_in_either_order(self):
-        self.assertAlmostEqual(self.run_post(2.0, 3.0), 3.0, places=6)
-        self.assertAlmostEqual(self.run_post(3.0, 2.0), 3.0, places=6)
+    def run_post(self, zeros, ones, clock_in_window=False):
+        tables = [self.state_table(*zeros), self.state_table(*ones, clock_in_window)]
+        return post_standby.compute(tables, self.cycles, VDD)["i_standby_ua"]
+
+    def test_largest_current_in_either_order(self):
+        self.assertAlmostEqual(self.run_post((2.0, 3.0), (1.0, 1.5)), 3.0, places=6)
+        self.assertAlmostEqual(self.run_post((3.0, 2.0), (1.0, 1.5)), 3.0, places=6)
+        self.assertAlmostEqual(self.run_post((1.0, 1.5), (2.0, 3.0)), 3.0, places=6)
+        self.assertAlmostEqual(self.run_post((1.0, 1.5), (3.0, 2.0)), 3.0, places=6)
 
     def test_current_of_the_wrong_sign_fails(self):
         with self.assertRaises(WaveError):
-            self.run_post(-2.0, 3.0)
+            self.run_post((-2.0, 3.0), (1.0, 1.0))
 
     def test_a_moving_clock_fails(self):
         with self.assertRaises(WaveError):
-            self.run_post(2.0, 3.0, clock_in_window=True)
+            self.run_post((2.0, 3.0), (2.0, 3.0), clock_in_window=True)
+
+    def test_a_missing_state_fails(self):
+        with self.assertRaises(WaveError):
+            post_standby.compute([self.state_table(1.0, 1.0)], self.cycles, VDD)
 
 
 class PowerTest(unittest.TestCase):

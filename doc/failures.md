@@ -114,4 +114,4 @@ Fix: A2 and A3 are predecoded first, so the WLEN gate is a NAND2 on each of the 
 
 The first whole run with sixteen extracted columns used 204 CPU-minutes against 180: each `macro` run took 26 minutes, 6 s a cycle where the schematic took 4.2 s, and each `snm` sample 10 s, mostly in its two DC sweeps, which solve the whole column at every point. Looser tolerances gained under 10% on a short probe.
 
-Fix: the acceptance pattern reads each word that takes the inverse just before the inverse write, and the read-back reads the other 48 with the checkerboard, so every word is still read holding it; the separate read pass of all 64 words and the read right after each inverse write are gone (260 cycles to 196). The `snm` sweeps step 10 mV, not 5 mV, which moved the figure by 0.2 mV.
+Fix: the acceptance pattern reads each word that takes the inverse just before the inverse write, and the read-back reads the other 48 with the checkerboard, so every word is still read holding it; the separate read pass of all 64 words and the read right after each inverse write are gone (260 cycles to 196). The `snm` sweeps step 10 mV, not 5 mV, which moved the figure by 0.2 mV. That run still took 182 CPU-minutes, so `standby` no longer writes 1111 to all 64 words between its two clock stops: it runs twice from a preset array, at all 0 and at all 1 (`alterparam` on the state of the `.ic` lines), 3 minutes a corner in place of 9.
