@@ -151,16 +151,16 @@ come with those parts).
        and ``WWLB`` are down.
      - ``macro`` prints ``vvss_idle_mv``, the peak ``VVSS`` over each cycle of every
        column that the cycle does not write, held at 10% of VDD by the own row
-       ``vvss_idle``: RESULT_IDLE. The ``ctrl`` block bench prints ``wsel_lead_ns``,
+       ``vvss_idle``: 32.8 mV at ff, the highest of the five corners (run E). The ``ctrl`` block bench prints ``wsel_lead_ns``,
        the time from the last registered output settling to the first ``WSEL`` rise
-       (0.25 ns at ff, 0.47 ns at ss), and ``wsel_events``, 0 at every corner.
+       (0.25 ns at ff, 0.47 ns at ss, run P6), and ``wsel_events``, 0 at every corner.
    * - 15
      - ``RLAT`` opened the latch while the selected ``RBL`` was still precharged, so in a
        read of 0 after a 0 the ``Q`` outputs pulsed to VDD for 0.4 ns.
      - serious
      - A replica column times ``RLAT = WLEN AND RDEN AND RDONE``.
      - ``macro`` prints ``q_pulses``, every crossing of VDD/2 by a ``Q`` bit beyond the one
-       that a read needs, held at 0 by the own row ``q_pulses``: RESULT_Q. A unit test
+       that a read needs, held at 0 by the own row ``q_pulses``: 0 at every corner (run E). A unit test
        plants a 0.4 ns pulse in a read and in an idle cycle.
    * - 16
      - The replica must be slower than the slowest of 256 cells, and ``macro`` cannot
@@ -169,7 +169,7 @@ come with those parts).
      - The ``replica`` bench: one extracted data column and the replica on one decoder
        with the row load, 30 fixed-seed samples.
      - Own row ``replica_margin``, at least 0 ns as mean less 3 sigma at ss and ff:
-       RESULT_REPLICA.
+       0.28 ns at ss and 0.18 ns at ff (run E).
    * - 17
      - Power: 290 uW, plus the replica and the drawn wires, against 300 uW.
      - serious
@@ -177,7 +177,8 @@ come with those parts).
        clock buffers, flip-flops and drivers, a row decoder that drives ``WL`` through
        two gates, and a replica that discharges in reads only.
      - ``power`` at tt: 228 uW on the schematic with the first cut's estimated wire
-       loads (run P2), RESULT_POWER extracted.
+       loads (run P2), which misses the plan's 220 uW, and 238 uW extracted (run E),
+       within the 250 uW held for the drawn column.
    * - 18
      - CI time and memory: at 3 GB a ``macro`` run, eight runs fill the machine, and a
        2-core machine may run past CI's two hours.
@@ -186,7 +187,7 @@ come with those parts).
        sizes its parallel runs from the measured peak of one ``macro`` run (2.9 GB),
        leaving a fifth of the memory free.
      - ``make times`` prints each bench's time and the CPU-minutes of the whole run:
-       RESULT_CPU.
+       157 CPU-minutes in run E, 28 minutes on eight cores.
 
 Review of the replica change
 ----------------------------
@@ -212,7 +213,7 @@ kit's models, with the kit's mismatch.
      - The replica's ``RBL`` carries 30 fF more (nfet gate 3.5/1). With the extracted
        data column it reaches its trip 1.76 times later than the data column at ss,
        1.81 at ff and 1.75 at fs.
-     - ``replica_margin`` at ss and ff: RESULT_REPLICA. Run P3 ran the same 30 samples at
+     - ``replica_margin`` at ss and ff: 0.28 ns at ss and 0.18 ns at ff (run E). Run P3 ran the same 30 samples at
        fs and -40 C too: 0.19 ns. ``make crossings`` runs the bench at ss and -40 C.
    * - 20
      - Mean less 3 sigma of the difference is about 4.9 sigma of a data cell, where the
@@ -229,7 +230,7 @@ kit's models, with the kit's mismatch.
        unless ``WWLEN`` moves.
      - serious
      - ``WWLEN`` is two stages later in the chain (8 stages, the last two long).
-     - ``vvss_lead`` at every corner: RESULT_LEAD.
+     - ``vvss_lead`` at every corner: 0.69 ns at ff, the least of the five corners (run E); 0.72 ns at ff on the schematic (run P5).
    * - 22
      - The window tap races the decoded column select rather than the flip-flops.
      - moderate
@@ -237,18 +238,19 @@ kit's models, with the kit's mismatch.
        the first ``WSEL`` rise against the last of every registered output, the column
        selects included.
      - ``ctrl`` block bench: ``wsel_lead_ns`` 0.25 ns at ff, 0.29 ns at tt, 0.47 ns at
-       ss; ``vvss_idle`` in ``macro``.
+       ss (run P6) and 0.17 ns at ff, 1.98 V and -40 C (run X1); ``vvss_idle`` in
+       ``macro``.
    * - 23
      - The replica's energy was understated: its ``VVSS`` line and the X nodes of its 16
        cells toggled in every read and write, about 10 uW.
      - minor
      - The read flag drives the replica cells' M8 gates, and the replica's ``VVSS``
        driver is held on.
-     - Measured 9.1 uW before, RESULT_REPLICA_POWER after (``power`` with one supply a
+     - Measured 9.1 uW before, 5.8 uW after (``power`` with one supply a
        block, runs P1 and P4).
    * - 24
      - Standby depends on the last access: after a read the replica's ``VVSS`` stays low.
      - minor
      - ``standby`` stops the clock once after a read and once after an idle cycle, with
        the array at all 0 and at all 1.
-     - ``standby`` at ff and tt: RESULT_STANDBY.
+     - ``standby`` at ff and tt: 0.206 uA at ff and 0.014 uA at tt (run E).

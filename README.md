@@ -41,6 +41,10 @@ Every transistor is an `nfet_01v8` or a `pfet_01v8` in hand-written SPICE, with 
 
 A cycle runs as follows. The rising edge samples the inputs and turns the precharge off. Four delay stages later the write window opens (`WEN`), once the registered address, data and column selects have settled, and the written column's `WSEL` drives its `VVSS`. Two stages later `WLEN` and the selected `WL` rise, and after two long-channel stages `WWLEN` raises the written column's `WWL` or `WWLB`. In a read, the replica column's cell on the selected row discharges its heavier `RBL`, and its sense output `RDONE` opens the output latch (`RLAT = WLEN AND RDEN AND RDONE`) once every data sense stage has resolved, so `Q` moves once. The falling edge ends `WLEN`, `WWLEN` and `RLAT`; the write window closes a chain later, after the write lines are down, and the precharge restores every `RBL` in the low phase.
 
+## Layout
+
+`layout/kensel_column.py` draws the bit column with `klayout.db`: one cell of 5.00 by 1.60 um, placed 16 times and mirrored in pairs so that neighbours share their RBL and VVSS contacts, with X one uncontacted diffusion island, and the precharge, half keeper, sense stage and VVSS driver at the foot (`doc/kensel_column.png`). Each WL crosses the column on metal 3, and WWL, WWLB, RBL, VVSS, VDD and VSS run along it on metal 2, so columns abut into the array. Every port, VVSS and each cell's Q, QB and X are labelled, and the extracted netlist names a cell's nets `XCELLn_Q`, which the benches use. The extraction gives RBL 12.6 fF of wire, WWL 13.3 fF, WWLB 14.6 fF, VVSS 10.6 fF and each WL 1.5 fF across the column. The replica column is still a schematic, with an estimated 15 fF of RBL wire.
+
 ## Ports and timing
 
 | Port | Direction | Function |
@@ -50,42 +54,61 @@ A cycle runs as follows. The rising edge samples the inputs and turns the precha
 | `WE` | in | 1 writes `D` to word `A`, 0 reads word `A` |
 | `A[5:0]` | in | word address: `A[5:2]` is the row, `A[1:0]` the word position |
 | `D[3:0]` | in | write data; bit b of word position p is stored in column 4b + p |
-| `Q[3:0]` | out | read data, held through write and idle cycles until the next read |
+| `Q[3:0]` | out | read data; moves at most once in a read and holds through write and idle cycles |
 | `VDD`, `VSS` | supply | 1.8 V nominal, 1.62 to 1.98 V |
 
 Inputs must be stable from 1.0 ns before to 0.1 ns after each rising edge of `CLK`. A `sky130_fd_sc_hd__dfxtp_1` clocked by the same edge meets the hold (its clock-to-Q is at least 0.17 ns at its fast corner), and the macro's benches change every input at exactly those limits.
 
 ## Results
 
-Every figure is from the schematic, with estimated wire loads, because no layout is drawn yet. All of them come from one run, **A**: `.ci/run` on a fresh clone of commit `af6dab0`, 2026-12-23 from 00:19 to 00:41, which ran `signoff run signoff/kensel.toml` whole.
+Each figure is marked by what was simulated. **Extracted**: the whole macro with sixteen drawn and extracted bit columns and the rest schematic; every macro bench runs this way in CI. **Schematic**: every block from its SPICE netlist (`signoff sim --schematic`), on a copy of the macro netlist that carries the first cut's estimated wire loads on the columns (15 fF on RBL, 12 fF on WWL and WWLB, 20 fF on each WL). **Cell**: the cell's netlist alone, or with one extracted column for the transient half-select case. The runs P1 to P6 are design runs of the working tree between commits; all but P1 ran the circuits that run E holds. The runs:
 
-| Row | Limit | Figure | Where | Run |
+| Run | What | When |
+|---|---|---|
+| E | `.ci/run` on a fresh clone of commit `db401bc`, with an empty HOME | 2026-12-23 07:01 to 07:30 |
+| P1, P4 | `power` with one supply for each block, extracted, at tt, before and after the replica's read flag moved to its M8 gates | 03:16 and 06:15 |
+| P2 | `power` on the schematic at tt | 04:12 |
+| P3 | `replica` with 30 samples at ss, ff and fs | 04:13 |
+| P5 | `macro` on the schematic at ff | 05:36 |
+| P6 | `ctrl` block bench at the five corners | 03:57 |
+| X1, X2 | `make crossings`, recorded in `doc/crossings.md` | 05:14 and 05:28 |
+
+| Row | Limit | Figure | Kind | Run |
 |---|---|---|---|---|
-| `function_tt` | 0 errors | 0 | tt | A |
-| `function` | 0 errors at every corner | 0 at each of tt, ss, ff, sf, fs | all | A |
-| `vvss_lead` | at least 0 ns | 0.15 ns at sf (tt 0.89, ss 1.29, ff 0.67, fs 1.31) | all | A |
-| `read_access` | at most 6 ns at ss (extracted column) | 3.04 ns | ss | A |
-| `read_access_stretch` | at most 4 ns at the worst corner | 3.04 ns (tt 2.05, ff 1.52, sf 2.42, fs 2.56) | all | A |
-| `rbl_droop` | at most 150 mV at ff (extracted column) | 7.6 mV | ff | A |
-| `half_select_snm` | at least 150 mV, mean less 3 sigma | 457 mV at sf, 30 samples | all | A |
-| `write_margin` | at least 250 mV, mean less 3 sigma | 596 mV, 30 samples | ss, -40 C | A |
-| `write_margin_fs_cold` (own row) | at least 250 mV, mean less 3 sigma | 541 mV, 30 samples | fs, -40 C | A |
-| `standby_current` | at most 5 uA | 0.21 uA | ff | A |
-| `standby_current_stretch` | at most 1 uA | 0.017 uA | tt | A |
-| `average_power` | at most 300 uW | 290 uW | tt | A |
+| `function_tt` | 0 errors | 0 | extracted | E |
+| `function` | 0 errors at every corner | 0 at each of tt, ss, ff, sf, fs | extracted | E |
+| `vvss_lead` | at least 0 ns | 0.69 ns at ff (tt 0.91, ss 1.25, sf 1.20, fs 0.97) | extracted | E |
+| `vvss_lead` | plan: 0.5 ns on the schematic | 0.72 ns at ff | schematic | P5 |
+| `vvss_idle` (own row) | at most 162 mV, 10% of 1.62 V | 32.8 mV at ff (tt 27.0, ss 22.7, sf 24.8, fs 17.4) | extracted | E |
+| `q_pulses` (own row) | 0 | 0 at every corner | extracted | E |
+| `read_access` | at most 6 ns at ss | 4.50 ns | extracted | E |
+| `read_access_stretch` | at most 4 ns at the worst corner (stretch) | 4.50 ns at ss, missed (tt 3.06, ff 2.29, sf 3.79, fs 3.77) | extracted | E |
+| `rbl_droop` | at most 150 mV at ff | 23.3 mV | extracted | E |
+| `column_droop` | at most 150 mV at ff, mean plus 3 sigma | 40.7 mV, 30 samples | extracted column alone | E |
+| `replica_margin` (own row) | at least 0 ns, mean less 3 sigma | 0.18 ns at ff, 0.28 ns at ss, 30 samples | extracted data column, schematic replica | E |
+| `half_select_snm` | at least 150 mV, mean less 3 sigma | 460 mV at sf, 30 samples | cell | E |
+| `write_margin` | at least 250 mV, mean less 3 sigma | 596 mV at ss, -40 C, 30 samples | cell | E |
+| `write_margin_fs_cold` (own row) | at least 250 mV, mean less 3 sigma | 541 mV at fs, -40 C, 30 samples | cell | E |
+| `standby_current` | at most 5 uA | 0.206 uA at ff | extracted | E |
+| `standby_current_stretch` | at most 1 uA (stretch) | 0.014 uA at tt | extracted | E |
+| `average_power` | at most 300 uW | 238 uW | extracted | E |
+| `average_power` | plan: 220 uW on the schematic | 228 uW, missed | schematic | P2 |
+| `column_area` | reported | 168.45 um2 (5.00 by 33.69 um) | drawn | E |
 | `model_access` | within 15% | not built | | |
 | `bist_*` | self-test bench, reset, slack, routing | not built | | |
-| `column_area` | reported | not drawn | | |
 
-The `read_access` and `rbl_droop` rows are specified on the extracted column; until it is drawn they are judged on the schematic, and `signoff/pending` lists the layout. The margin of `vvss_lead` at sf and of `average_power` at tt is thin, and both are the first figures to watch when the column is drawn.
+Run E ended SIGNOFF PASS for `kensel_column` (DRC clean in the kit's KLayout deck and in Magic's full rules, LVS matched with 134 devices and 24 ports, the planted `fault_layout` caught by LVS) and SIGNOFF OPEN for `kensel`, whose planted `fault_cell` was caught by `write_margin_fs_cold` and whose open rows are the model and the self-test, listed in `signoff/pending`.
 
-The `macro` bench, 260 cycles of the acceptance pattern on the whole macro, took these wall times in run A, with the runs sharing eight cores:
+Two figures miss a goal that gates nothing. The read access at ss is 4.50 ns against the 4 ns stretch: the replica adds about 0.5 ns, because it trips 1.76 times later than a data column at ss, and `WLEN` now follows the write window, 0.35 ns later than in the first cut. The schematic power is 228 uW against the plan's 220 uW: the bit lines take 107 uW of the 238 uW extracted (control 88, row decoder 21, column drivers 14, replica 6 and read muxes 3, run P4), and every cycle of the power pattern reads or grounds all sixteen of them. Extraction adds 10 uW to the schematic figure, and the extracted figure is within the plan's 250 uW for the drawn column.
+
+The `macro` bench runs 196 cycles of the acceptance pattern on the whole macro. Its time and peak memory with sixteen extracted columns in run E, with the runs sharing eight cores:
 
 | Corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| `macro` wall time | 17 min | 15 min | 17 min | 16 min | 21 min |
+| `macro` wall time | 21 min | 21 min | 20 min | 20 min | 20 min |
+| peak memory | 2.9 GB, measured with `/usr/bin/time` in design runs at tt and sf | | | | |
 
-The whole of run A took 22 minutes on eight cores. Each ngspice run of the whole macro holds about 2.8 GB, so `make test` runs as many in parallel as the free memory allows, at 3 GB each, up to the number of cores.
+Run E used 157 CPU-minutes in all, planted faults included (`make times`), and 28 minutes of wall time on eight cores. `make test` runs as many benches in parallel as the memory allows, leaving a fifth of it free, at 2.9 GB a run.
 
 ## Using it
 
