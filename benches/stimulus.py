@@ -290,8 +290,8 @@ def sources(cycles, scramble=False, ramp=True):
     return lines
 
 
-def array_conditions(array):
-    """Initial state of every cell, as .ic lines; array[row][column] is the stored Q.
+def cell_conditions(levels):
+    """Initial state of every cell, as .ic lines; levels(row, column) gives the (Q, QB) text.
 
     The names are those of the extracted column, whose inner nets are XCELLn_Q and XCELLn_QB.
     """
@@ -299,9 +299,14 @@ def array_conditions(array):
     for row in range(ROWS):
         for column in range(COLUMNS):
             cell = f"xmacro.xcol{column}.xcell{row}"
-            q, qb = ("{vdd}", "0") if array[row][column] else ("0", "{vdd}")
+            q, qb = levels(row, column)
             lines.append(f".ic v({cell}_q)={q} v({cell}_qb)={qb}")
     return lines
+
+
+def array_conditions(array):
+    """Every cell as array[row][column], its stored Q."""
+    return cell_conditions(lambda row, column: ("{vdd}", "0") if array[row][column] else ("0", "{vdd}"))
 
 
 def uniform_array(value):
@@ -309,13 +314,8 @@ def uniform_array(value):
 
 
 def state_conditions():
-    """Every cell holds the deck's parameter state (0 or 1), as .ic lines."""
-    lines = []
-    for row in range(ROWS):
-        for column in range(COLUMNS):
-            cell = f"xmacro.xcol{column}.xcell{row}"
-            lines.append(f".ic v({cell}_q)={{state*vdd}} v({cell}_qb)={{(1-state)*vdd}}")
-    return lines
+    """Every cell holds the deck's parameter state (0 or 1)."""
+    return cell_conditions(lambda row, column: ("{state*vdd}", "{(1-state)*vdd}"))
 
 
 # files

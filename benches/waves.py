@@ -2,7 +2,7 @@
 
 import os
 import sys
-from bisect import bisect_left
+from bisect import bisect_left, bisect_right
 from pathlib import Path
 
 
@@ -93,18 +93,20 @@ def crossings(time, values, level, start=None, stop=None, direction=0):
     return found
 
 
+def window(time, values, start, stop):
+    """Values within [start, stop], the interpolated end points included."""
+    inside = values[bisect_left(time, start):bisect_right(time, stop)]
+    return [*inside, value_at(time, values, start), value_at(time, values, stop)]
+
+
 def minimum(time, values, start, stop):
     """Least value within [start, stop], the interpolated end points included."""
-    inside = [v for t, v in zip(time, values) if start <= t <= stop]
-    inside += [value_at(time, values, start), value_at(time, values, stop)]
-    return min(inside)
+    return min(window(time, values, start, stop))
 
 
 def maximum(time, values, start, stop):
     """Greatest value within [start, stop], the interpolated end points included."""
-    inside = [v for t, v in zip(time, values) if start <= t <= stop]
-    inside += [value_at(time, values, start), value_at(time, values, stop)]
-    return max(inside)
+    return max(window(time, values, start, stop))
 
 
 def supply():
