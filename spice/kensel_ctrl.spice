@@ -127,7 +127,7 @@ XWRITE_N CE_REG WE_REG WRITE_N VDD VSS kensel_ctrl_nand2
 XMN_WRITE WRITE WRITE_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86 $ two gates
 XMP_WRITE WRITE WRITE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.37 as=0.37 pd=3.1 ps=3.1
 XREAD_N CE_REG WE_REG_N RDEN_N VDD VSS kensel_ctrl_nand2
-XMN_RDEN RDEN RDEN_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the replica's VVSS driver and 10 fF of wire
+XMN_RDEN RDEN RDEN_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 replica M8 gates, the RLAT gate and 10 fF of wire
 XMP_RDEN RDEN RDEN_N VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * delay chain from CK: CLOCK_DELAYED after 4 stages, WLEN_TAP after 6, WWLEN_TAP after 8
