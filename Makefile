@@ -18,7 +18,7 @@ CROSSINGS := ss_cold,ff_hot_low,ff_cold_high
 CROSSING_BENCHES := ctrl rowdec readmux coldrv wm snm replica droop access
 WIRING_BENCHES := snm replica droop access
 
-.PHONY: all generated layout layout-png macro crossings test unit signoff pending times clean
+.PHONY: all generated layout layout-png plots macro crossings test unit signoff pending times clean
 
 all: macro
 
@@ -31,6 +31,14 @@ layout:
 
 layout-png: layout
 	klayout -zz -r tools/layout_png.py
+
+# the datasheet plots in doc/, from the run folders of signoff run, or of the folders in PLOT_RUNS
+PLOT_RUNS ?=
+
+plots:
+	$(PYTHON) -m venv build/plots-venv
+	build/plots-venv/bin/pip install --quiet matplotlib
+	build/plots-venv/bin/python tools/plots.py $(PLOT_RUNS)
 
 macro: generated layout
 	$(SIGNOFF) sim signoff/kensel.toml macro --corner tt

@@ -14,10 +14,13 @@ VLOAD vload 0 pwl(0 0 20.0n {vdd})
 
 .control
 save v(clk) v(q0) v(q1) v(q2) v(q3)
+save v(xmacro.wl15) v(xmacro.xcol3.vvss) v(xmacro.wwlb3) v(xmacro.xcol3.xcell15_q)
+save v(xmacro.wl0) v(xmacro.rbl0) v(xmacro.so0) v(xmacro.rdone) v(xmacro.rlat)
 run
 set wr_singlescale
 set wr_vecnames
 wrdata access.txt v(clk) v(q0) v(q1) v(q2) v(q3)
+wrdata access_nodes.txt v(xmacro.wl15) v(xmacro.xcol3.vvss) v(xmacro.wwlb3) v(xmacro.xcol3.xcell15_q) v(xmacro.wl0) v(xmacro.rbl0) v(xmacro.so0) v(xmacro.rdone) v(xmacro.rlat)
 .endc
 
 .end

@@ -8,9 +8,12 @@ from waves import WaveError
 NS = 1e-9
 
 
-def access_times(table, cycles, vdd):
-    """Settling time of every bit in every read; a read that returns wrong data fails."""
-    memory = {}
+def access_times(table, cycles, vdd, memory=None):
+    """Settling time of every bit in every read; a read that returns wrong data fails.
+
+    memory holds the words that the array was preset with.
+    """
+    memory = dict(memory or {})
     shown = None
     times = []
     for n, cycle in enumerate(cycles):

@@ -108,9 +108,8 @@ def macro_pattern():
 
 
 def access_pattern():
-    words = {0: 0b0000, 21: 0b1111, 42: 0b0101, 63: 0b1010}
     cycles = [idle(), idle()]
-    cycles += [write(address, value) for address, value in words.items()]
+    cycles += [write(address, value) for address, value in ACCESS_WORDS.items()]
     # every bit rises and falls at least once
     cycles += [read(0), read(21), read(42), read(63), read(0)]
     cycles.append(idle())
@@ -180,6 +179,44 @@ def power_pattern():
 
 POWER_FIRST_CYCLE = 4
 POWER_CYCLES = 10
+
+
+# model chain: the two read rows hold opposite data, so every Q moves in the second read
+MODEL_READS = (4 * 5 + 1, 4 * 9 + 2)
+MODEL_COLUMNS = 8
+MODEL_WORDS = {MODEL_READS[0]: 0b1010, MODEL_READS[1]: 0b0101}
+
+
+def model_pattern():
+    first, second = MODEL_READS
+    cycles = [idle(), write(first, MODEL_WORDS[first]), read(first),
+              write(second, MODEL_WORDS[second]), read(second), idle()]
+    return cycles + [stopped()]
+
+
+def model_array():
+    """Each read row holds its word's bit pattern in all four word positions; the rest 0."""
+    array = uniform_array(0)
+    for address, word in MODEL_WORDS.items():
+        for column in range(COLUMNS):
+            array[word_row(address)][column] = (word >> (column // 4)) & 1
+    return array
+
+
+# the model bench's own transistor read access: the words of the access pattern, preset
+ACCESS_WORDS = {0: 0b0000, 21: 0b1111, 42: 0b0101, 63: 0b1010}
+
+
+def model_access_pattern():
+    return [read(0), read(21), read(42), read(63), read(0)]
+
+
+def words_array(words):
+    array = uniform_array(0)
+    for address, word in words.items():
+        for bit in range(BITS):
+            array[word_row(address)][cell_column(address, bit)] = (word >> bit) & 1
+    return array
 
 
 # timing
@@ -290,23 +327,24 @@ def sources(cycles, scramble=False, ramp=True):
     return lines
 
 
-def cell_conditions(levels):
+def cell_conditions(levels, prefix="xmacro.", columns=COLUMNS):
     """Initial state of every cell, as .ic lines; levels(row, column) gives the (Q, QB) text.
 
     The names are those of the extracted column, whose inner nets are XCELLn_Q and XCELLn_QB.
     """
     lines = []
     for row in range(ROWS):
-        for column in range(COLUMNS):
-            cell = f"xmacro.xcol{column}.xcell{row}"
+        for column in range(columns):
+            cell = f"{prefix}xcol{column}.xcell{row}"
             q, qb = levels(row, column)
             lines.append(f".ic v({cell}_q)={q} v({cell}_qb)={qb}")
     return lines
 
 
-def array_conditions(array):
+def array_conditions(array, prefix="xmacro.", columns=COLUMNS):
     """Every cell as array[row][column], its stored Q."""
-    return cell_conditions(lambda row, column: ("{vdd}", "0") if array[row][column] else ("0", "{vdd}"))
+    return cell_conditions(lambda row, column: ("{vdd}", "0") if array[row][column] else ("0", "{vdd}"),
+                           prefix, columns)
 
 
 def uniform_array(value):
@@ -328,6 +366,10 @@ def stimulus_files():
         "droop": sources(droop_pattern(), ramp=False) + array_conditions(droop_array()),
         "standby": sources(standby_pattern(), ramp=False) + state_conditions(),
         "power": sources(power_pattern(), ramp=False) + array_conditions(uniform_array(0)),
+        "model": sources(model_pattern(), ramp=False),
+        "model_array": ["VDD vdd 0 {vdd}"] + array_conditions(model_array(), "", MODEL_COLUMNS),
+        "model_access": (sources(model_access_pattern(), ramp=False)
+                         + array_conditions(words_array(ACCESS_WORDS))),
     }
     return {name: "\n".join([header, *lines, ""]) for name, lines in files.items()}
 

@@ -5,7 +5,8 @@ The plan was reviewed twice before any circuit existed, by readers who had only 
 specification and the plan. The first review found ten faults (rows 1 to 10) and the
 second three more (rows 11 to 13). The first cut was then reviewed in its waveforms
 (rows 14 to 18), and the replica change that came of it was reviewed before it was built
-(rows 19 to 24). Each row gives the failing case, its severity, what was done, and the
+(rows 19 to 24). Rows 25 and 26 are that review's cases for the model and the self-test,
+which came with those parts. Each row gives the failing case, its severity, what was done, and the
 bench or run that covers it. Figures named here come from the runs listed in the results
 table of the README.
 
@@ -254,3 +255,41 @@ kit's models, with the kit's mismatch.
      - ``standby`` stops the clock once after a read and once after an idle cycle, with
        the array at all 0 and at all 1.
      - ``standby`` at ff and tt: 0.206 uA at ff and 0.014 uA at tt (run E).
+
+Cases for the model and the self-test
+-------------------------------------
+
+The review of the changed plan gave two more cases, which came with the model and the
+self-test controller.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 25
+     - A model chain of clock, ``WLEN``, ``WL``, data sense output and ``Q`` leaves out the
+       replica, its ``RLAT`` gate and driver, about 0.5 ns at tt, so the model reads about
+       21% fast.
+     - serious
+     - The chain runs through the replica's ``RDONE`` and the ``RLAT`` gate, and the
+       replica's energy is counted. The array run also checks that every data sense output
+       rises before ``RDONE``.
+     - ``model_access`` at tt: 1.2% (run F). The bench prints the error at ss too, and the
+       own row ``model_read_access`` holds the model's access at ss to 6 ns; the planted
+       ``fault_model`` (the replica's load drawn 10 um long) moves it to 8.07 ns.
+   * - 26
+     - Controller outputs that change in the edge's own time step break the model's 0.1 ns
+       hold in every cycle, so a good array fails; a compare with ``!=`` lets an unknown
+       pass, so faults pass; and Icarus skips ``specify`` checks.
+     - serious
+     - The bench delays the controller's outputs by 0.3 ns, the model holds ``Q`` until
+       its output hold time and checks setup and hold in its own code, and every compare
+       uses ``!==``.
+     - ``bist`` bench: a clean March C- on a good array, every forced array fault
+       reported, inputs moved 0.05 ns after and 0.5 ns before an edge make the word
+       unknown, and the reset test sees no unknown output (run F).

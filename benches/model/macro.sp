@@ -1,0 +1,17 @@
+* Kensel model bench: read access of the whole macro, array preset
+
+XMACRO clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3 vdd 0 kensel_macro
+VQLOAD vdd vload 0
+
+.options klu bypass=1
+.tran 0.1n 140.5n
+
+.control
+save v(clk) v(q0) v(q1) v(q2) v(q3)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata macro.txt v(clk) v(q0) v(q1) v(q2) v(q3)
+.endc
+
+.end

@@ -4,6 +4,8 @@ Kensel is a 256-bit synchronous SRAM macro for SKY130: 64 words of 4 bits in a 1
 
 Every transistor is an `nfet_01v8` or a `pfet_01v8` in hand-written SPICE, with junction areas. The bit column is drawn with a `klayout.db` script, passes DRC and LVS, and every macro bench simulates sixteen extracted columns; the rest of the macro is schematic, with estimated wire loads.
 
+For chip simulation there is an event-driven SystemVerilog model, `model/kensel_macro.sv`, whose read access and energies come from block runs at the same corner, and a March C- self-test controller, `rtl/kensel_bist.sv`, that runs on the model in Icarus and goes through the stock OpenROAD flow on sky130hd. The datasheet is `doc/datasheet.md`.
+
 ## Block diagram
 
 ```
@@ -59,6 +61,37 @@ A cycle runs as follows. The rising edge samples the inputs and turns the precha
 
 Inputs must be stable from 1.0 ns before to 0.1 ns after each rising edge of `CLK`. A `sky130_fd_sc_hd__dfxtp_1` clocked by the same edge meets the hold (its clock-to-Q is at least 0.17 ns at its fast corner), and the macro's benches change every input at exactly those limits.
 
+## Model
+
+`model/kensel_macro.sv` has the macro's ports and no supply pins. A rising edge of `CLK` with `CE` high samples the inputs; a write stores `D`, and a read holds the old `Q` for `OUTPUT_HOLD_NS`, drives it unknown, and shows the stored word from `ACCESS_NS` after the edge. The model checks setup and hold in its own code, since Icarus skips `specify` blocks, and an input that moves inside the window, or is unknown in a cycle that may be enabled, makes the word or `Q` unknown. It counts read, write and idle cycles, and its task `report` prints their energy and the leakage since time 0.
+
+| Parameter | Meaning | tt | ss |
+|---|---|---|---|
+| `ACCESS_NS` | clock edge to valid `Q` in a read | 3.04 | 4.55 |
+| `OUTPUT_HOLD_NS` | `Q` holds its old word this long | 2.66 | 3.94 |
+| `SETUP_NS`, `HOLD_NS` | input window around the edge | 1.0, 0.1 | 1.0, 0.1 |
+| `READ_PJ`, `WRITE_PJ`, `IDLE_PJ` | energy of a cycle above leakage | 3.42, 5.16, 1.34 | 2.83, 4.21, 1.09 |
+| `LEAKAGE_UW` | leakage power | 0.05 | 0.05 |
+
+The `model` bench makes these numbers at each corner it runs. It times the read path in three block runs: `kensel_ctrl` with its next stages (clock to `WLEN`), the row decoder with half of the array, the replica and the read-mux loads (`WLEN` to `WL` to `RDONE`, checking that every data sense output has risen first), and `kensel_ctrl` again with the read muxes and the `Q` loads (`RDONE` through `RLAT`, the mux and the latch to `Q`). Each run replays the waveforms of the run before it as sources, and each block's energy comes from its own supply. The bench then runs the model in Icarus on alternating writes and reads, and the whole macro on five reads of a preset array, and prints the model's access, the transistors' access and `access_error_pct`.
+
+## Self-test controller
+
+`rtl/kensel_bist.sv` runs March C- (up w0; up r0 w1; up r1 w0; down r0 w1; down r1 w0; up r0) over the 64 words with the backgrounds 0000, 0101 and 0011, in 1,920 cycles. It drives the macro's inputs from flip-flops and compares `Q` at the edge after each read with `!==`.
+
+| Port | Direction | Function |
+|---|---|---|
+| `clock` | in | the macro's clock |
+| `reset_n` | in | asynchronous reset, active low |
+| `start` | in | starts a run from idle |
+| `done` | out | high once the last read is checked, until the next start |
+| `fail` | out | latched on the first mismatch |
+| `fail_address[5:0]`, `fail_bit[1:0]` | out | the first failing word and its lowest failing bit |
+| `ce`, `we`, `address[5:0]`, `data[3:0]` | out | to the macro's `CE`, `WE`, `A` and `D` |
+| `q[3:0]` | in | from the macro's `Q` |
+
+The `bist` bench runs it on the model in Icarus through a 0.3 ns clock-to-output delay: a clean run on a good array, and one run for each array fault forced into the model's storage from the bench (a stuck-at 0 and a stuck-at 1 bit, a transition fault, an inversion and an idempotent coupling fault between two words, and a write that also reaches another word), each of which must be reported with its word and bit. It also moves inputs 0.05 ns after an edge and 0.5 ns before one, which must make the word unknown, and runs a reset test that fails on any unknown output. `flow/run.sh` takes the controller through the kit's stock OpenROAD flow on sky130hd at 50 MHz with the slow and fast corners and a 5% derate, times the routed design at `ss_100C_1v60` and `ff_n40C_1v95`, one corner at a time, and counts routing, layout DRC and antenna violations. Its output delays hold the macro's 1.0 ns setup and 0.1 ns hold at the pins, and `q` arrives 6.0 ns after the edge at the latest (the specification's read access at ss) and 1.0 ns at the earliest.
+
 ## Results
 
 Each figure is marked by what was simulated. **Extracted**: the whole macro with sixteen drawn and extracted bit columns and the rest schematic; every macro bench runs this way in CI. **Schematic**: every block from its SPICE netlist (`signoff sim --schematic`), on a copy of the macro netlist that carries the first cut's estimated wire loads on the columns (15 fF on RBL, 12 fF on WWL and WWLB, 20 fF on each WL). **Cell**: the cell's netlist alone, or with one extracted column for the transient half-select case. The runs P1 to P6 are design runs of the working tree between commits; all but P1 ran the circuits that run E holds. The runs:
@@ -112,9 +145,9 @@ Run E used 157 CPU-minutes in all, planted faults included (`make times`), and 2
 
 ## Using it
 
-`make` regenerates the netlist and stimulus, draws the column and runs the acceptance pattern on the whole macro at the typical corner, printing its figures. `make test` runs what CI runs: the unit tests of the bench scripts, `signoff run` on every configuration in `signoff/`, the time of each bench and the CPU-minutes of the whole run (`make times`), and the pending list. A fresh machine needs only `.ci/run`, which installs what is missing and calls `make test`. `make crossings` runs the crossings of `doc/crossings.md`, outside CI, and `make layout-png` redraws `doc/kensel_column.png`.
+`make` regenerates the netlist and stimulus, draws the column and runs the acceptance pattern on the whole macro at the typical corner, printing its figures. `make test` runs what CI runs: the unit tests of the bench scripts, `signoff run` on every configuration in `signoff/`, the time of each bench and the CPU-minutes of the whole run (`make times`), and the pending list. A fresh machine needs only `.ci/run`, which installs what is missing and calls `make test`. `make crossings` runs the crossings of `doc/crossings.md`, outside CI, `make layout-png` redraws `doc/kensel_column.png`, and `make plots` redraws the datasheet's plots from the run folders of the last `signoff run` (it installs matplotlib into `build/plots-venv`).
 
-The project needs the sign-off command `signoff`, installed on the machine, with ngspice, Magic, Netgen, KLayout and the SKY130 kit under `$PDK_ROOT`, and a Python with the `klayout` module in `$PYTHON_EXE`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs the sign-off command `signoff`, installed on the machine, with ngspice, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, and the SKY130 kit under `$PDK_ROOT`, and a Python with the `klayout` module in `$PYTHON_EXE`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 | Path | Contents |
 |---|---|
@@ -123,8 +156,13 @@ The project needs the sign-off command `signoff`, installed on the machine, with
 | `benches/` | one ngspice deck a figure group, with the scripts that read their waveforms |
 | `benches/stimulus/` | PWL sources and initial states, written by `benches/stimulus.py` |
 | `benches/blocks/` | block benches used while designing, run with `signoff sim` |
+| `benches/model/` | the block decks and the Icarus testbench of the `model` bench (`benches/model.py`) |
+| `benches/bist/` | the controller's testbenches and the `bist` bench script |
+| `model/` | the event-driven model of the macro |
+| `rtl/` | the March C- self-test controller |
+| `flow/` | the controller's OpenROAD configuration, constraints and the `flow` bench script |
 | `signoff/` | the two configurations, the copied limits and the pending list |
 | `crossings/` | the configuration of the crossings, which CI does not run |
-| `doc/` | the design review, the crossings, the notes on design failures and the picture of the column |
+| `doc/` | the datasheet and its plots, the design review, the crossings, the notes on design failures and the picture of the column |
 | `tests/` | known-answer tests of the bench scripts and tools; `tests/faults/` holds the planted faults |
-| `tools/` | the macro netlist writer, the bench timer, the wiring scaler and the layout picture script |
+| `tools/` | the macro netlist writer, the bench timer, the wiring scaler, the layout picture script and the plot script |

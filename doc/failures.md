@@ -115,3 +115,15 @@ Fix: A2 and A3 are predecoded first, so the WLEN gate is a NAND2 on each of the 
 The first whole run with sixteen extracted columns used 204 CPU-minutes against 180: each `macro` run took 26 minutes, 6 s a cycle where the schematic took 4.2 s, and each `snm` sample 10 s, mostly in its two DC sweeps, which solve the whole column at every point. Looser tolerances gained under 10% on a short probe.
 
 Fix: the acceptance pattern reads each word that takes the inverse just before the inverse write, and the read-back reads the other 48 with the checkerboard, so every word is still read holding it; the separate read pass of all 64 words and the read right after each inverse write are gone (260 cycles to 196). The `snm` sweeps step 10 mV, not 5 mV, which moved the figure by 0.2 mV. That run still took 182 CPU-minutes, so `standby` no longer writes 1111 to all 64 words between its two clock stops: it runs twice from a preset array, at all 0 and at all 1 (`alterparam` on the state of the `.ic` lines), 3 minutes a corner in place of 9.
+
+## Model block runs slower than the whole macro
+
+The first `model` bench took 7 minutes at tt, 3.7 of them in the run of the row decoder, all sixteen extracted columns and the replica, which was slower than the whole macro's read run (2.2 minutes). Its control inputs were replayed from the control run as PWL sources, with a point wherever a waveform had moved 5 mV, so about 800 corners, each a breakpoint of the transient.
+
+Fix: the replayed waveforms keep only the points needed to follow them within 10 mV (Ramer, Douglas and Peucker), and the array run simulates columns 0 to 7, since in the model's pattern columns 8 to 15 carry the same data, selects and drivers as 0 to 7; their energy counts twice and each WL carries the other eight as wire and M7 gates. The transistor read run starts from a preset array. The array run then took 48 s at ss and 2.4 minutes at tt, and the model still read within 1.3% of the transistors at tt.
+
+## Leakage from the clock-stopped cycle was noise
+
+The model's leakage was first the mean supply current of each block over the last 9 ns of the chain runs, with the clock stopped. Two runs at tt gave 0.012 and 0.054 uW, and the columns' figure came out negative: under the trapezoidal rule with device bypass, each supply current rang by several uA around a leakage of a few nA.
+
+Fix: separate leakage runs of the same blocks, every input held at its stopped-clock level, with Gear integration. The currents then settle to within a few pA, at 0.0067 uW in all at tt. The control block's part depends on the states its flip-flops take at the operating point (0.94 nA at one solution, 3.9 nA at another), so the model's leakage is an estimate; the `standby` bench, which stops the clock of the whole macro after real cycles, gives the binding figure (0.014 uA at tt).

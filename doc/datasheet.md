@@ -1,0 +1,136 @@
+# Kensel datasheet
+
+Kensel is a 256-bit synchronous SRAM macro for SKY130, organised as 64 words of 4 bits and clocked at up to 50 MHz from 1.62 to 1.98 V. It is meant as the scratchpad beside a microcontroller's CPU. The 16 by 16 array uses cross-point 8T cells, whose write word lines run along the columns, so the four bits of a word can sit four columns apart: an upset of up to four adjacent cells hits each word at most once. Every transistor is an `nfet_01v8` or a `pfet_01v8`, and the bit column is drawn and extracted.
+
+The views are the transistor netlist (`spice/kensel_macro.spice`), the drawn bit column (`layout/kensel_column.py`), an event-driven SystemVerilog model (`model/kensel_macro.sv`) and a March C- self-test controller (`rtl/kensel_bist.sv`).
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| `CLK` | in | rising edge samples the inputs; the high phase is the access, the low phase restores the bit lines |
+| `CE` | in | chip enable; a cycle with `CE` low changes neither the array nor `Q` |
+| `WE` | in | 1 writes `D` to word `A`, 0 reads word `A` |
+| `A[5:0]` | in | word address: `A[5:2]` is the row, `A[1:0]` the word position |
+| `D[3:0]` | in | write data; bit b of word position p is stored in column 4b + p |
+| `Q[3:0]` | out | read data; moves at most once in a read and holds through write and idle cycles |
+| `VDD`, `VSS` | supply | 1.8 V nominal |
+
+## Timing
+
+```
+              edge n                                 edge n+1
+               ______________________                 ________
+ CLK   _______|                      |_______________|
+ CE WE A D  XX|=== stable ===|XXXXXXXXXXXXXXXXXXXXXXX|XX
+           1.0 ns before   0.1 ns after
+ Q (read n)   ===== old word =====|XXXX|====== word at A ========
+                                tOH   tACC
+```
+
+| Parameter | Symbol | Min | Typ (tt) | Max (ss) | Unit | Source |
+|---|---|---|---|---|---|---|
+| Clock period | tCYC | 20 | | | ns | specification |
+| Clock high and low time | | 9 | 10 | | ns | specification |
+| Input setup to the rising edge | tS | 1.0 | | | ns | specification; the benches change every input at this limit |
+| Input hold after the rising edge | tH | 0.1 | | | ns | specification; the benches change every input at this limit |
+| Read access, clock edge to `Q` | tACC | | 3.07 | 4.50 | ns | extracted, run F |
+| `Q` holds its old word after the edge | tOH | 1.0 | 2.66 | | ns | model at tt (the latch opening); 1.0 ns is the figure the controller's flow assumes, see below |
+
+`Q` changes only in a read, once, between tOH and tACC. Inputs that move inside the setup and hold window, or that are unknown in a cycle that may be enabled, make the addressed word (every word, for an unknown address in a write) or `Q` unknown in the model.
+
+The minimum of tOH is not measured at the fast corner: the model bench runs at tt and ss only. At ff the read access is 2.29 ns against 3.07 ns at tt, so the latch opens near 2 ns there, and 1.0 ns is kept as the budget.
+
+## Operating range
+
+| Condition | Range |
+|---|---|
+| Supply | 1.62 to 1.98 V |
+| Temperature | -40 to 85 C |
+| Clock | up to 50 MHz, 50% duty |
+| Corners simulated | tt (1.8 V, 27 C), ss (1.62 V, 85 C), ff (1.98 V, 85 C), sf (1.62 V, 85 C), fs (1.62 V, -40 C); ss at -40 C for the write margin |
+
+## Results
+
+Each figure names what was simulated. *Extracted*: the whole macro with sixteen drawn and extracted bit columns, the rest schematic with estimated wire. *Schematic*: every block from its netlist. *Cell*: the cell netlist alone, or with one extracted column. *Model*: the event-driven model with parameters from block runs at the same corner. *Logic* and *routed*: the controller in Icarus and after the OpenROAD flow. Run F is `.ci/run` on a fresh clone; the README lists the runs.
+
+| Row | Limit | Figure | Kind | Run |
+|---|---|---|---|---|
+| `function_tt`, `function` | 0 errors at 50 MHz | 0 at tt, ss, ff, sf and fs | extracted | F |
+| `vvss_lead` | at least 0 ns | 0.69 ns at ff, the least of five corners | extracted | F |
+| `vvss_idle` (own) | at most 162 mV | 32.8 mV at ff | extracted | F |
+| `q_pulses` (own) | 0 | 0 at every corner | extracted | F |
+| `read_access` | at most 6 ns at ss | 4.50 ns | extracted | F |
+| `read_access_stretch` | at most 4 ns at the worst corner (stretch) | 4.50 ns at ss, missed | extracted | F |
+| `rbl_droop` | at most 150 mV at ff | 23.3 mV | extracted | F |
+| `column_droop` | at most 150 mV at ff, mean plus 3 sigma | 40.7 mV, 30 samples | extracted column | F |
+| `replica_margin` (own) | at least 0 ns, mean less 3 sigma | 0.28 ns at ss, 0.18 ns at ff, 30 samples | extracted column, schematic replica | F |
+| `half_select_snm` | at least 150 mV, mean less 3 sigma | 460 mV at sf, 30 samples | cell | F |
+| `write_margin` | at least 250 mV at ss, -40 C | 596 mV, 30 samples | cell | F |
+| `write_margin_fs_cold` (own) | at least 250 mV at fs, -40 C | 541 mV, 30 samples | cell | F |
+| `standby_current` | at most 5 uA at ff | 0.206 uA | extracted | F |
+| `standby_current_stretch` | at most 1 uA at tt (stretch) | 0.014 uA | extracted | F |
+| `average_power` | at most 300 uW at tt | 238 uW | extracted | F |
+| `model_access` | within 15% of the transistors at tt | 1.2% (3.04 ns against 3.07 ns) | model | F |
+| `model_read_access` (own) | at most 6 ns at ss | 4.55 ns (0.5% from the transistors) | model | F |
+| `bist_bench` | 0 failures | 0 | logic | F |
+| `bist_reset` | 0 unknown outputs | 0 | logic | F |
+| `bist_slack_slow` | at least 0 ns at ss, 100 C, 1.60 V | 0.64 ns | routed | F |
+| `bist_slack_fast` | at least 0 ns at ff, -40 C, 1.95 V | 0.16 ns | routed | F |
+| `bist_route` | 0 violations | 0 | routed | F |
+| `column_area` | reported | 168.45 um2 (5.00 by 33.69 um) | drawn | F |
+
+The stretch goal for read access, 4 ns at the worst corner, is missed at ss by 0.5 ns: the replica column that times the output latch adds about that much, and `WLEN` waits for the write window. It gates nothing. Nothing else is unmet or pending.
+
+The macro has no feedback amplifier and no self-biased block: the sense stages are skewed inverters and the only loops are latches. So no stability or start-up figure applies.
+
+## Energy
+
+The model bench takes each block's energy from its supply current in block runs at the corner, with the read rows holding a word and its inverse, so half of the bit lines discharge in a read. Its leakage comes from the same blocks held with the clock stopped.
+
+| Per cycle | tt | ss | Unit |
+|---|---|---|---|
+| Read | 3.42 | 2.83 | pJ |
+| Write | 5.16 | 4.21 | pJ |
+| Idle (`CE` low, clock running) | 1.34 | 1.09 | pJ |
+| Leakage | 0.05 | 0.05 | uW |
+| Model power, alternating reads and writes at 50 MHz | 208 | 171 | uW |
+
+The transistor `power` bench reads cells that all hold 0, so every bit line discharges in every read: 238 uW at tt. The model's 208 uW is for half the bit lines, which is the mean over random data. The control block takes 1.36 pJ of a read and 2.33 pJ of a write, the columns 1.06 and 1.62 pJ (at tt).
+
+## Self-test controller
+
+`kensel_bist` runs March C- (up w0; up r0 w1; up r1 w0; down r0 w1; down r1 w0; up r0) over the 64 words with the backgrounds 0000, 0101 and 0011, so coupling between the bits of a word is covered. It drives `CE`, `WE`, `A` and `D` from flip-flops, compares `Q` at the edge after each read, and reports the first failing address and bit.
+
+| Port | Direction | Function |
+|---|---|---|
+| `clock` | in | the macro's clock |
+| `reset_n` | in | asynchronous reset, active low |
+| `start` | in | starts a run from idle |
+| `done` | out | high once the last read is checked, until the next start |
+| `fail` | out | latched on the first mismatch |
+| `fail_address[5:0]`, `fail_bit[1:0]` | out | the first failing word and its lowest failing bit |
+| `ce`, `we`, `address[5:0]`, `data[3:0]` | out | to the macro's `CE`, `WE`, `A`, `D` |
+| `q[3:0]` | in | from the macro's `Q` |
+
+A run takes 1,920 cycles (38.4 us at 50 MHz). On sky130hd the routed controller has 297 cells with taps on 5,956 um2 of core; its output delays hold the macro's 1.0 ns setup and 0.1 ns hold, and `q` arrives 6.0 ns after the edge at the latest.
+
+## Plots
+
+The plots come from the run folders of run F, written by `tools/plots.py` (`make plots`).
+
+A write and a read of the whole macro at ss, 1.62 V and 85 C:
+
+![Write and read at ss](read_write_ss.png)
+
+The half-select butterfly curves at sf with 30 mismatch samples:
+
+![Half-select butterflies](butterfly.png)
+
+The write-margin sweep at ss and -40 C with 30 samples:
+
+![Write margin](write_margin.png)
+
+The drawn bit column, 5.00 by 33.69 um:
+
+![Bit column](kensel_column.png)
