@@ -2,9 +2,10 @@
 """Prints the time of every bench run of the last `signoff run`, by corner, and the
 CPU-minutes of the whole run.
 
-A run's time is taken from its folder: from the deck that signoff writes before it starts
-ngspice to the last file written, the post's log included. Each ngspice run holds one
-thread, so the sum of the runs is their CPU time. The other checks (DRC, LVS, extraction),
+A run's time is taken from its folder: from the deck (or, for a command bench, the command
+line) that signoff writes before it starts to the last file written, the post's log
+included. Each ngspice run holds one thread, so the sum of the runs is their CPU time;
+the flow runs two threads for part of its time, which this counts once. The other checks (DRC, LVS, extraction),
 in the run and in each planted fault's run, count with the seconds that their report.json
 gives them.
 """
@@ -17,9 +18,20 @@ from pathlib import Path
 SIMULATED = ("spec", "faults")
 
 
-def run_seconds(folder):
-    deck = folder / "run.sp"
-    return max(path.stat().st_mtime for path in folder.iterdir()) - deck.stat().st_mtime
+STARTS = ("run.sp", "command.log.cmd")
+
+
+def run_seconds(folder, start):
+    return max(path.stat().st_mtime for path in folder.iterdir()) - (folder / start).stat().st_mtime
+
+
+def run_folders(section):
+    """(folder, its start file) of every deck and command run below section."""
+    found = {}
+    for start in STARTS:
+        for path in section.rglob(start):
+            found.setdefault(path.parent, start)
+    return sorted(found.items())
 
 
 def report(config):
@@ -32,14 +44,13 @@ def report(config):
     seconds = defaultdict(float)
     runs = defaultdict(int)
     for section in SIMULATED:
-        for deck in sorted((root / section).rglob("run.sp")):
-            folder = deck.parent
+        for folder, start in run_folders(root / section):
             parts = folder.relative_to(root).parts
             if section == "spec":
                 key = f"{parts[1]} {folder.name.split('_sample_')[0]}"
             else:
                 key = "faults"
-            seconds[key] += run_seconds(folder)
+            seconds[key] += run_seconds(folder, start)
             runs[key] += 1
     for key in sorted(seconds):
         print(f"{name} {key}: {seconds[key]:.0f} s in {runs[key]} runs")

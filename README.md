@@ -70,8 +70,8 @@ Inputs must be stable from 1.0 ns before to 0.1 ns after each rising edge of `CL
 | `ACCESS_NS` | clock edge to valid `Q` in a read | 3.04 | 4.55 |
 | `OUTPUT_HOLD_NS` | `Q` holds its old word this long | 2.66 | 3.94 |
 | `SETUP_NS`, `HOLD_NS` | input window around the edge | 1.0, 0.1 | 1.0, 0.1 |
-| `READ_PJ`, `WRITE_PJ`, `IDLE_PJ` | energy of a cycle above leakage | 3.42, 5.16, 1.34 | 2.83, 4.21, 1.09 |
-| `LEAKAGE_UW` | leakage power | 0.05 | 0.05 |
+| `READ_PJ`, `WRITE_PJ`, `IDLE_PJ` | energy of a cycle above leakage | 3.42, 5.16, 1.35 | 2.83, 4.21, 1.09 |
+| `LEAKAGE_UW` | leakage power, an estimate (see the datasheet) | 0.007 | 0.013 |
 
 The `model` bench makes these numbers at each corner it runs. It times the read path in three block runs: `kensel_ctrl` with its next stages (clock to `WLEN`), the row decoder with half of the array, the replica and the read-mux loads (`WLEN` to `WL` to `RDONE`, checking that every data sense output has risen first), and `kensel_ctrl` again with the read muxes and the `Q` loads (`RDONE` through `RLAT`, the mux and the latch to `Q`). Each run replays the waveforms of the run before it as sources, and each block's energy comes from its own supply. The bench then runs the model in Icarus on alternating writes and reads, and the whole macro on five reads of a preset array, and prints the model's access, the transistors' access and `access_error_pct`.
 
@@ -94,11 +94,12 @@ The `bist` bench runs it on the model in Icarus through a 0.3 ns clock-to-output
 
 ## Results
 
-Each figure is marked by what was simulated. **Extracted**: the whole macro with sixteen drawn and extracted bit columns and the rest schematic; every macro bench runs this way in CI. **Schematic**: every block from its SPICE netlist (`signoff sim --schematic`), on a copy of the macro netlist that carries the first cut's estimated wire loads on the columns (15 fF on RBL, 12 fF on WWL and WWLB, 20 fF on each WL). **Cell**: the cell's netlist alone, or with one extracted column for the transient half-select case. The runs P1 to P6 are design runs of the working tree between commits; all but P1 ran the circuits that run E holds. The runs:
+Each figure is marked by what was simulated. **Extracted**: the whole macro with sixteen drawn and extracted bit columns and the rest schematic; every macro bench runs this way in CI. **Schematic**: every block from its SPICE netlist (`signoff sim --schematic`), on a copy of the macro netlist that carries the first cut's estimated wire loads on the columns (15 fF on RBL, 12 fF on WWL and WWLB, 20 fF on each WL). **Cell**: the cell's netlist alone, or with one extracted column for the transient half-select case. The runs P1 to P6 are design runs of the working tree between commits; all but P1 ran the circuits that runs E and F hold. The runs:
 
 | Run | What | When |
 |---|---|---|
-| E | `.ci/run` on a fresh clone of commit `db401bc`, with an empty HOME | 2026-12-23 07:01 to 07:30 |
+| F | `.ci/run` on a fresh clone of commit `4a901be`, with an empty HOME | 2026-12-23 09:37 to 10:10 |
+| E | the same on commit `db401bc`, before the model and the self-test; cited by the design review, and every figure of it came out the same in run F | 07:01 to 07:30 |
 | P1, P4 | `power` with one supply for each block, extracted, at tt, before and after the replica's read flag moved to its M8 gates | 03:16 and 06:15 |
 | P2 | `power` on the schematic at tt | 04:12 |
 | P3 | `replica` with 30 samples at ss, ff and fs | 04:13 |
@@ -108,40 +109,45 @@ Each figure is marked by what was simulated. **Extracted**: the whole macro with
 
 | Row | Limit | Figure | Kind | Run |
 |---|---|---|---|---|
-| `function_tt` | 0 errors | 0 | extracted | E |
-| `function` | 0 errors at every corner | 0 at each of tt, ss, ff, sf, fs | extracted | E |
-| `vvss_lead` | at least 0 ns | 0.69 ns at ff (tt 0.91, ss 1.25, sf 1.20, fs 0.97) | extracted | E |
+| `function_tt` | 0 errors | 0 | extracted | F |
+| `function` | 0 errors at every corner | 0 at each of tt, ss, ff, sf, fs | extracted | F |
+| `vvss_lead` | at least 0 ns | 0.69 ns at ff (tt 0.91, ss 1.25, sf 1.20, fs 0.97) | extracted | F |
 | `vvss_lead` | plan: 0.5 ns on the schematic | 0.72 ns at ff | schematic | P5 |
-| `vvss_idle` (own row) | at most 162 mV, 10% of 1.62 V | 32.8 mV at ff (tt 27.0, ss 22.7, sf 24.8, fs 17.4) | extracted | E |
-| `q_pulses` (own row) | 0 | 0 at every corner | extracted | E |
-| `read_access` | at most 6 ns at ss | 4.50 ns | extracted | E |
-| `read_access_stretch` | at most 4 ns at the worst corner (stretch) | 4.50 ns at ss, missed (tt 3.06, ff 2.29, sf 3.79, fs 3.77) | extracted | E |
-| `rbl_droop` | at most 150 mV at ff | 23.3 mV | extracted | E |
-| `column_droop` | at most 150 mV at ff, mean plus 3 sigma | 40.7 mV, 30 samples | extracted column alone | E |
-| `replica_margin` (own row) | at least 0 ns, mean less 3 sigma | 0.18 ns at ff, 0.28 ns at ss, 30 samples | extracted data column, schematic replica | E |
-| `half_select_snm` | at least 150 mV, mean less 3 sigma | 460 mV at sf, 30 samples | cell | E |
-| `write_margin` | at least 250 mV, mean less 3 sigma | 596 mV at ss, -40 C, 30 samples | cell | E |
-| `write_margin_fs_cold` (own row) | at least 250 mV, mean less 3 sigma | 541 mV at fs, -40 C, 30 samples | cell | E |
-| `standby_current` | at most 5 uA | 0.206 uA at ff | extracted | E |
-| `standby_current_stretch` | at most 1 uA (stretch) | 0.014 uA at tt | extracted | E |
-| `average_power` | at most 300 uW | 238 uW | extracted | E |
+| `vvss_idle` (own row) | at most 162 mV, 10% of 1.62 V | 32.8 mV at ff (tt 27.0, ss 22.7, sf 24.8, fs 17.4) | extracted | F |
+| `q_pulses` (own row) | 0 | 0 at every corner | extracted | F |
+| `read_access` | at most 6 ns at ss | 4.50 ns | extracted | F |
+| `read_access_stretch` | at most 4 ns at the worst corner (stretch) | 4.50 ns at ss, missed (tt 3.06, ff 2.29, sf 3.79, fs 3.77) | extracted | F |
+| `rbl_droop` | at most 150 mV at ff | 23.3 mV | extracted | F |
+| `column_droop` | at most 150 mV at ff, mean plus 3 sigma | 40.7 mV, 30 samples | extracted column alone | F |
+| `replica_margin` (own row) | at least 0 ns, mean less 3 sigma | 0.18 ns at ff, 0.28 ns at ss, 30 samples | extracted data column, schematic replica | F |
+| `half_select_snm` | at least 150 mV, mean less 3 sigma | 460 mV at sf, 30 samples | cell | F |
+| `write_margin` | at least 250 mV, mean less 3 sigma | 596 mV at ss, -40 C, 30 samples | cell | F |
+| `write_margin_fs_cold` (own row) | at least 250 mV, mean less 3 sigma | 541 mV at fs, -40 C, 30 samples | cell | F |
+| `standby_current` | at most 5 uA | 0.206 uA at ff | extracted | F |
+| `standby_current_stretch` | at most 1 uA (stretch) | 0.014 uA at tt | extracted | F |
+| `average_power` | at most 300 uW | 238 uW | extracted | F |
 | `average_power` | plan: 220 uW on the schematic | 228 uW, missed | schematic | P2 |
-| `column_area` | reported | 168.45 um2 (5.00 by 33.69 um) | drawn | E |
-| `model_access` | within 15% | not built | | |
-| `bist_*` | self-test bench, reset, slack, routing | not built | | |
+| `column_area` | reported | 168.45 um2 (5.00 by 33.69 um) | drawn | F |
+| `model_access` | within 15% of the transistors at tt | 1.2%: 3.04 ns against 3.07 ns (0.5% at ss: 4.55 against 4.52 ns) | model against extracted | F |
+| `model_read_access` (own row) | model's read access at most 6 ns at ss | 4.55 ns | model | F |
+| `bist_bench` | 0 failures | 0: a clean March C-, all six forced faults reported, the timing cases right | logic | F |
+| `bist_reset` | 0 unknown outputs | 0 | logic | F |
+| `bist_slack_slow` | at least 0 ns at `ss_100C_1v60`, 5% derate | 0.64 ns (hold; setup 10.5 ns) | routed | F |
+| `bist_slack_fast` | at least 0 ns at `ff_n40C_1v95`, 5% derate | 0.16 ns (hold; setup 12.8 ns) | routed | F |
+| `bist_route` | 0 routing, DRC and antenna violations | 0 | routed | F |
 
-Run E ended SIGNOFF PASS for `kensel_column` (DRC clean in the kit's KLayout deck and in Magic's full rules, LVS matched with 134 devices and 24 ports, the planted `fault_layout` caught by LVS) and SIGNOFF OPEN for `kensel`, whose planted `fault_cell` was caught by `write_margin_fs_cold` and whose open rows are the model and the self-test, listed in `signoff/pending`.
+Run F ended SIGNOFF PASS for both configurations. `kensel_column` is DRC clean in the kit's KLayout deck and in Magic's full rules, matches LVS with 134 devices and 24 ports, and its planted `fault_layout` is caught by LVS. In `kensel` every row is met, and the planted `fault_cell` (caught by `write_margin_fs_cold`), `fault_model` (caught by `model_read_access` at 8.07 ns) and `fault_logic` (caught by `bist_bench`) are all caught. `signoff/pending` holds no row.
 
 Two figures miss a goal that gates nothing. The read access at ss is 4.50 ns against the 4 ns stretch: the replica adds about 0.5 ns, because it trips 1.76 times later than a data column at ss, and `WLEN` now follows the write window, 0.35 ns later than in the first cut. The schematic power is 228 uW against the plan's 220 uW: the bit lines take 107 uW of the 238 uW extracted (control 88, row decoder 21, column drivers 14, replica 6 and read muxes 3, run P4), and every cycle of the power pattern reads or grounds all sixteen of them. Extraction adds 10 uW to the schematic figure, and the extracted figure is within the plan's 250 uW for the drawn column.
 
-The `macro` bench runs 196 cycles of the acceptance pattern on the whole macro. Its time and peak memory with sixteen extracted columns in run E, with the runs sharing eight cores:
+The `macro` bench runs 196 cycles of the acceptance pattern on the whole macro. Its time and peak memory with sixteen extracted columns in run F, with six runs sharing eight cores:
 
 | Corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| `macro` wall time | 21 min | 21 min | 20 min | 20 min | 20 min |
+| `macro` wall time | 19 min | 19 min | 18 min | 19 min | 18 min |
 | peak memory | 2.9 GB, measured with `/usr/bin/time` in design runs at tt and sf | | | | |
 
-Run E used 157 CPU-minutes in all, planted faults included (`make times`), and 28 minutes of wall time on eight cores. `make test` runs as many benches in parallel as the memory allows, leaving a fifth of it free, at 2.9 GB a run.
+Run F used 158 CPU-minutes in all, planted faults included (`make times`), and 33 minutes of wall time on eight cores. Of those, `macro` took 93, `model` 13 (8 at tt, 5 at ss), its planted fault 4, `flow` 1.5 (with two threads for part of it) and `bist` under 0.1. `make test` runs as many benches in parallel as the memory allows, leaving a fifth of it free, at 2.9 GB a run.
 
 ## Using it
 

@@ -31,15 +31,15 @@ The views are the transistor netlist (`spice/kensel_macro.spice`), the drawn bit
 | Parameter | Symbol | Min | Typ (tt) | Max (ss) | Unit | Source |
 |---|---|---|---|---|---|---|
 | Clock period | tCYC | 20 | | | ns | specification |
-| Clock high and low time | | 9 | 10 | | ns | specification |
+| Clock high and low time | | 10 | 10 | | ns | every bench runs a 50% duty; no other was simulated |
 | Input setup to the rising edge | tS | 1.0 | | | ns | specification; the benches change every input at this limit |
 | Input hold after the rising edge | tH | 0.1 | | | ns | specification; the benches change every input at this limit |
 | Read access, clock edge to `Q` | tACC | | 3.07 | 4.50 | ns | extracted, run F |
-| `Q` holds its old word after the edge | tOH | 1.0 | 2.66 | | ns | model at tt (the latch opening); 1.0 ns is the figure the controller's flow assumes, see below |
+| `Q` holds its old word after the edge | tOH | 1.0 | 2.66 | 3.94 | ns | model (the latch opening), run F; the minimum is a budget, see below |
 
 `Q` changes only in a read, once, between tOH and tACC. Inputs that move inside the setup and hold window, or that are unknown in a cycle that may be enabled, make the addressed word (every word, for an unknown address in a write) or `Q` unknown in the model.
 
-The minimum of tOH is not measured at the fast corner: the model bench runs at tt and ss only. At ff the read access is 2.29 ns against 3.07 ns at tt, so the latch opens near 2 ns there, and 1.0 ns is kept as the budget.
+The minimum of tOH is not measured: the model bench runs at tt and ss only. The fastest complete read seen is 2.07 ns, at ff, 1.98 V and -40 C (crossing run X1), and at tt the latch opens 0.4 ns before `Q` settles, so 1.0 ns is kept as the budget, and the self-test controller's flow is timed against it.
 
 ## Operating range
 
@@ -86,14 +86,14 @@ The macro has no feedback amplifier and no self-biased block: the sense stages a
 
 ## Energy
 
-The model bench takes each block's energy from its supply current in block runs at the corner, with the read rows holding a word and its inverse, so half of the bit lines discharge in a read. Its leakage comes from the same blocks held with the clock stopped.
+The model bench takes each block's energy from its supply current in block runs at the corner, with the read rows holding a word and its inverse, so half of the bit lines discharge in a read. Its leakage comes from the same blocks held with the clock stopped, and is an estimate: the control block's part depends on the states that its flip-flops take in that run. The binding standby figure is the `standby` bench's, 0.014 uA at tt and 0.206 uA at ff, with the whole macro's clock stopped after real cycles.
 
 | Per cycle | tt | ss | Unit |
 |---|---|---|---|
 | Read | 3.42 | 2.83 | pJ |
 | Write | 5.16 | 4.21 | pJ |
-| Idle (`CE` low, clock running) | 1.34 | 1.09 | pJ |
-| Leakage | 0.05 | 0.05 | uW |
+| Idle (`CE` low, clock running) | 1.35 | 1.09 | pJ |
+| Leakage | 0.007 | 0.013 | uW |
 | Model power, alternating reads and writes at 50 MHz | 208 | 171 | uW |
 
 The transistor `power` bench reads cells that all hold 0, so every bit line discharges in every read: 238 uW at tt. The model's 208 uW is for half the bit lines, which is the mean over random data. The control block takes 1.36 pJ of a read and 2.33 pJ of a write, the columns 1.06 and 1.62 pJ (at tt).
