@@ -277,7 +277,7 @@ def transistor_access(folder, header, netlist, vdd):
              f".include {ROOT / 'benches/q_loads.inc'}"]
     simulate("macro", "macro.sp", extra, folder, header, netlist)
     table = waves.read_table(folder / "macro.txt")
-    cycles = stimulus.model_access_pattern()
+    cycles = stimulus.access_reads()
     memory = dict(stimulus.ACCESS_WORDS)
     return max(post_access.access_times(table, cycles, vdd, memory)) / NS
 

@@ -110,8 +110,7 @@ def macro_pattern():
 def access_pattern():
     cycles = [idle(), idle()]
     cycles += [write(address, value) for address, value in ACCESS_WORDS.items()]
-    # every bit rises and falls at least once
-    cycles += [read(0), read(21), read(42), read(63), read(0)]
+    cycles += access_reads()
     cycles.append(idle())
     return cycles
 
@@ -195,19 +194,17 @@ def model_pattern():
 
 
 def model_array():
-    """Each read row holds its word's bit pattern in all four word positions; the rest 0."""
-    array = uniform_array(0)
-    for address, word in MODEL_WORDS.items():
-        for column in range(COLUMNS):
-            array[word_row(address)][column] = (word >> (column // 4)) & 1
-    return array
+    """Each read row holds its word in all four word positions; the rest 0."""
+    return words_array({4 * word_row(address) + position: word
+                        for address, word in MODEL_WORDS.items() for position in range(4)})
 
 
 # the model bench's own transistor read access: the words of the access pattern, preset
 ACCESS_WORDS = {0: 0b0000, 21: 0b1111, 42: 0b0101, 63: 0b1010}
 
 
-def model_access_pattern():
+def access_reads():
+    """Every bit rises and falls at least once."""
     return [read(0), read(21), read(42), read(63), read(0)]
 
 
@@ -368,7 +365,7 @@ def stimulus_files():
         "power": sources(power_pattern(), ramp=False) + array_conditions(uniform_array(0)),
         "model": sources(model_pattern(), ramp=False),
         "model_array": ["VDD vdd 0 {vdd}"] + array_conditions(model_array(), "", MODEL_COLUMNS),
-        "model_access": (sources(model_access_pattern(), ramp=False)
+        "model_access": (sources(access_reads(), ramp=False)
                          + array_conditions(words_array(ACCESS_WORDS))),
     }
     return {name: "\n".join([header, *lines, ""]) for name, lines in files.items()}
