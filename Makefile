@@ -14,8 +14,9 @@ JOBS ?= $(shell awk -v cores=$$(nproc) -v peak=$(RUN_PEAK_KB) '/MemTotal/ { tota
 	/MemAvailable/ { available = $$2 } END { jobs = int((available - total / 5) / peak); \
 	if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
+DRAWN := kensel_column kensel_replica kensel_coldrv
 CROSSINGS := ss_cold,ff_hot_low,ff_cold_high
-CROSSING_BENCHES := ctrl rowdec readmux coldrv wm snm replica droop access
+CROSSING_BENCHES := ctrl rowdec readmux coldrv wm snm replica droop access decode
 WIRING_BENCHES := snm replica droop access
 
 .PHONY: all generated layout layout-png plots macro crossings test unit signoff pending times clean
@@ -26,11 +27,17 @@ generated:
 	$(PYTHON) tools/make_macro.py
 	$(PYTHON) benches/stimulus.py
 
+# every drawn block, into build/layout/
+LAYOUTS := $(wildcard layout/kensel_*.py)
+
 layout:
-	$(PYTHON_EXE) layout/kensel_column.py
+	@for script in $(LAYOUTS); do echo "$(PYTHON_EXE) $$script"; $(PYTHON_EXE) $$script || exit 1; done
 
 layout-png: layout
-	klayout -zz -r tools/layout_png.py
+	@for script in $(LAYOUTS); do block=$$(basename $$script .py); \
+		echo "klayout -zz -r tools/layout_png.py -rd gds=build/layout/$$block.gds -rd png=doc/$$block.png"; \
+		klayout -zz -r tools/layout_png.py -rd gds=build/layout/$$block.gds -rd png=doc/$$block.png || exit 1; \
+	done
 
 # the datasheet plots in doc/, from the run folders of signoff run, or of the folders in PLOT_RUNS
 PLOT_RUNS ?=
@@ -41,14 +48,19 @@ plots:
 	build/plots-venv/bin/python tools/plots.py $(PLOT_RUNS)
 
 macro: generated layout
-	$(SIGNOFF) sim signoff/kensel.toml macro --corner tt
+	@echo "== the macro bench at tt: the acceptance pattern on the transistor netlist with the"
+	@echo "   drawn blocks extracted, one ngspice run of about 20 minutes that prints nothing"
+	@echo "   until it ends; its log is build/macro/spec/macro/tt/run.log"
+	$(SIGNOFF) sim signoff/kensel.toml macro --corner tt --out build/macro
 
 # once, outside CI; the results go in doc/crossings.md
 crossings: generated layout
-	$(SIGNOFF) extract signoff/kensel_column.toml
-	for factor in 1.00 0.90 1.10; do \
-		$(PYTHON) tools/scale_wiring.py build/extracted/kensel_column.spice $$factor \
-			build/crossings/kensel_column_x$$factor.spice || exit 1; \
+	for block in $(DRAWN); do \
+		$(SIGNOFF) extract signoff/$$block.toml $$block || exit 1; \
+		for factor in 1.00 0.90 1.10; do \
+			$(PYTHON) tools/scale_wiring.py build/extracted/$$block.spice $$factor \
+				build/crossings/$${block}_x$$factor.spice || exit 1; \
+		done; \
 	done
 	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
 		-j $(JOBS) --out build/crossings/supply

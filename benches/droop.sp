@@ -1,7 +1,7 @@
 * Kensel macro: RBL droop of a read after a write 1
 
 .include spice/kensel_macro.spice
-.include benches/stimulus/droop.inc
+.include tests/cases/droop.inc
 
 XMACRO clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3 vdd 0 kensel_macro
 

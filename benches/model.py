@@ -160,6 +160,11 @@ def block_energies(table, supplies, vdd, leakage):
     return result
 
 
+def quiet_sources():
+    """RDONE and every sense output held low, for a control run without the array."""
+    return ["VQUIET_rdone rdone 0 0"] + [f"VQUIET_so{c} so{c} 0 0" for c in range(stimulus.COLUMNS)]
+
+
 def held_sources(table, nodes):
     """Each node held at its level at the end of the table, the clock stopped."""
     return [f"VHOLD_{node} {node} 0 {table[f'v({node})'][-1]:.4f}" for node in nodes]
@@ -273,7 +278,7 @@ def macro_top(folder):
 
 def transistor_access(folder, header, netlist, vdd):
     import post_access
-    extra = [f".include {macro_top(folder)}", f".include {ROOT / 'benches/stimulus/model_access.inc'}",
+    extra = [f".include {macro_top(folder)}", f".include {ROOT / 'tests/cases/model_access.inc'}",
              f".include {ROOT / 'benches/q_loads.inc'}"]
     simulate("macro", "macro.sp", extra, folder, header, netlist)
     table = waves.read_table(folder / "macro.txt")
@@ -287,14 +292,14 @@ def compute():
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     vdd = waves.supply()
-    stimuli = [f".include {ROOT / 'benches/stimulus/model.inc'}", f".include {ROOT / 'benches/q_loads.inc'}"]
+    stimuli = [f".include {ROOT / 'tests/cases/model.inc'}", f".include {ROOT / 'benches/q_loads.inc'}"]
 
-    quiet = ["VQUIET_rdone rdone 0 0"] + [f"VQUIET_so{c} so{c} 0 0" for c in range(stimulus.COLUMNS)]
+    quiet = quiet_sources()
     simulate("control_first", "control.sp", stimuli + quiet, folder, header, netlist)
     first = waves.read_table(folder / "control.txt")
     (folder / "control.txt").rename(folder / "control_first.txt")
 
-    array_stimuli = [f".include {ROOT / 'benches/stimulus/model_array.inc'}"]
+    array_stimuli = [f".include {ROOT / 'tests/cases/model_array.inc'}"]
     simulate("array", "array.sp", array_stimuli + replay_sources(first, CONTROL_OUTPUTS),
              folder, header, netlist)
     array = waves.read_table(folder / "array.txt")

@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
-"""Read access, clock edge to the last crossing of Q through VDD/2, from access.txt."""
+"""Read access, output hold and word-line glitch of the access reads, from access.txt."""
 
+import post_macro
 import stimulus
 import waves
 from waves import WaveError
 
 NS = 1e-9
+HOLD_SHARE = 0.1
 
 
 def access_times(table, cycles, vdd, memory=None):
@@ -22,10 +24,7 @@ def access_times(table, cycles, vdd, memory=None):
             continue
         if not cycle.enable:
             continue
-        edge = stimulus.edge_ns(n) * NS
-        clock = waves.crossings(table.time, table["v(clk)"], vdd / 2, edge - NS, edge + NS, 1)
-        if len(clock) != 1:
-            raise WaveError(f"cycle {n}: {len(clock)} clock edges near {edge / NS:.3f} ns")
+        clock = [clock_edge(table, n, vdd)]
         sample = stimulus.sample_ns(n + 1) * NS
         word = memory[cycle.address]
         for bit in range(stimulus.BITS):
@@ -44,11 +43,45 @@ def access_times(table, cycles, vdd, memory=None):
     return times
 
 
+def clock_edge(table, n, vdd):
+    edge = stimulus.edge_ns(n) * NS
+    clock = waves.crossings(table.time, table["v(clk)"], vdd / 2, edge - NS, edge + NS, 1)
+    if len(clock) != 1:
+        raise WaveError(f"cycle {n}: {len(clock)} clock edges near {edge / NS:.3f} ns")
+    return clock[0]
+
+
+def hold_time(table, cycles, vdd):
+    """Earliest exit of a Q bit from 10% of VDD around its level at the clock edge, over
+    every cycle from the first read on."""
+    reads = [n for n, cycle in enumerate(cycles) if cycle.enable and not cycle.write]
+    if not reads:
+        raise WaveError("the pattern has no read")
+    band = HOLD_SHARE * vdd
+    earliest = None
+    for n in range(reads[0], len(cycles)):
+        clock = clock_edge(table, n, vdd)
+        stop = stimulus.edge_ns(n + 1) * NS
+        for bit in range(stimulus.BITS):
+            name = f"v(q{bit})"
+            old = table.at(name, clock)
+            exits = (waves.crossings(table.time, table[name], old + band, clock, stop, 1)
+                     + waves.crossings(table.time, table[name], old - band, clock, stop, -1))
+            if exits:
+                held = min(exits) - clock
+                earliest = held if earliest is None else min(earliest, held)
+    if earliest is None:
+        raise WaveError("Q never moves")
+    return earliest
+
+
 def compute(table=None, cycles=None, vdd=None):
     cycles = stimulus.access_pattern() if cycles is None else cycles
     vdd = waves.supply() if vdd is None else vdd
     table = waves.read_table(waves.run_folder() / "access.txt") if table is None else table
-    return {"t_access_ns": max(access_times(table, cycles, vdd)) / NS}
+    return {"t_access_ns": max(access_times(table, cycles, vdd)) / NS,
+            "t_hold_ns": hold_time(table, cycles, vdd) / NS,
+            "wl_glitch_mv": post_macro.word_line_glitch(table, cycles) * 1000}
 
 
 if __name__ == "__main__":

@@ -102,6 +102,22 @@ def vvss_idle(table, cycles):
     return peak
 
 
+def word_line_glitch(table, cycles, node="v(xmacro.wl{row})"):
+    """Peak of every WL but the selected one over each cycle; in an idle cycle every WL counts."""
+    peak = None
+    for n, cycle in enumerate(cycles):
+        start, stop = stimulus.edge_ns(n) * NS, stimulus.edge_ns(n + 1) * NS
+        selected = stimulus.word_row(cycle.address) if cycle.enable else None
+        for row in range(stimulus.ROWS):
+            if row == selected:
+                continue
+            highest = waves.maximum(table.time, table[node.format(row=row)], start, stop)
+            peak = highest if peak is None else max(peak, highest)
+    if peak is None:
+        raise WaveError("the pattern has no cycle")
+    return peak
+
+
 def q_pulses(table, cycles, vdd):
     """Crossings of VDD/2 by a Q bit beyond the one that a read needs, from the first read on.
 
@@ -135,7 +151,8 @@ def compute(table=None, cycles=None, vdd=None):
     return {"errors": count_errors(table, cycles, vdd),
             "vvss_lead_ns": vvss_lead(table, cycles, vdd) / NS,
             "vvss_idle_mv": vvss_idle(table, cycles) * 1000,
-            "q_pulses": q_pulses(table, cycles, vdd)}
+            "q_pulses": q_pulses(table, cycles, vdd),
+            "wl_glitch_mv": word_line_glitch(table, cycles) * 1000}
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 * Kensel macro: average power, alternating reads and writes of cells at 0
 
 .include spice/kensel_macro.spice
-.include benches/stimulus/power.inc
+.include tests/cases/power.inc
 
 XMACRO clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3 vdd 0 kensel_macro
 

@@ -42,11 +42,11 @@ XCOL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WWL W
 XCOLDRV VSS VSS VSS WLEN WWL WWLB VVSSB RBL VDD VSS kensel_coldrv
 
 * its read mux with the column selected and the latch closed, as the sense load
-XMUX SO VSS VSS VSS HIGH VSS VSS VSS VSS Q VDD VSS kensel_readmux
+XMUX SO VSS VSS VSS HIGH VSS VSS VSS VSS VDD Q VDD VSS kensel_readmux
 RCS HIGH_IN HIGH 1k
 CQ Q VSS 20f
 
-XREPLICA WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RDEN PREB RBLR RDONE VDD VSS kensel_replica
+XREPLICA WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD PREB RBLR RDONE VDD VSS kensel_replica
 * RLAT gate input and wire to the control
 CRDONE RDONE VSS 12f
 

@@ -1,8 +1,8 @@
-* Kensel macro: standby current, clock stopped after a read and after an idle cycle, array all 0 and all 1
+* Kensel macro: standby current, clock stopped after a read and after an idle cycle, and 10 us after a read, array all 0 and all 1
 
 .include spice/kensel_macro.spice
 .param state = 0
-.include benches/stimulus/standby.inc
+.include tests/cases/standby.inc
 
 XMACRO clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3 vdd 0 kensel_macro
 
@@ -13,7 +13,9 @@ VLOAD vload 0 {vdd}
 * The macro bench's tolerances. Gear, because the trapezoidal rule rang by tens of uA in
 * the idle supply current at these steps.
 .options klu bypass=1 method=gear reltol=2e-3 vntol=1e-5 abstol=1e-11 trtol=20
-.tran 1n 520.0n
+* A 20 ns maximum step, not the 1 ns step, lets the long stop run in long steps and keeps
+* five points or more in each 100 ns window.
+.tran 1n 10640.0n 0 20n
 
 .control
 save i(vdd) v(clk)

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Cycle patterns of the macro benches, their PWL sources and their expected outputs.
 
-Running this file writes benches/stimulus/*.inc. The posts import it for the expected
+Running this file writes tests/cases/*.inc. The posts import it for the expected
 read data and the sample times, so a deck and its post cannot drift apart.
 """
 
@@ -136,25 +136,30 @@ def droop_array():
 
 STANDBY_STOP = 10
 STANDBY_SETTLE = 5
+# the end window of the long stop starts 10 us after the clock's last fall
+STANDBY_LONG_STOP = 505
 
 
 def standby_pattern():
-    """A read, the clock stopped, an idle cycle, the clock stopped again.
+    """A read, the clock stopped, an idle cycle, the clock stopped again, then a read of
+    another row and a long stop.
 
-    The deck runs it twice, with the array preset to all 0 and to all 1. Neither stop
-    follows a write, so every VVSS is back at 0; the read leaves the read flag and the
-    replica's M8 gates high.
+    The deck runs it twice, with the array preset to all 0 and to all 1. No stop follows a
+    write, so every VVSS is back at 0, and a read leaves the read flag high through its stop.
+    The long stop shows a cell that flips slowly after a read and then draws current.
     """
     cycles = [idle(), idle(), read(0)]
     cycles += [stopped()] * STANDBY_STOP
     cycles += [idle()]
     cycles += [stopped()] * STANDBY_STOP
+    cycles += [read(WORDS - 1)]
+    cycles += [stopped()] * STANDBY_LONG_STOP
     return cycles
 
 
-def standby_windows(cycles):
-    """(first, last) edge indices of the settled part of each clock stop."""
-    windows = []
+def standby_stops(cycles):
+    """(start, end) cycle indices of each run of stopped cycles, end excluded."""
+    stops = []
     n = 0
     while n < len(cycles):
         if cycles[n].clocked:
@@ -163,7 +168,18 @@ def standby_windows(cycles):
         start = n
         while n < len(cycles) and not cycles[n].clocked:
             n += 1
-        windows.append((start + STANDBY_SETTLE, n))
+        stops.append((start, n))
+    return stops
+
+
+def standby_windows(cycles):
+    """(first, last) edge indices of the settled part of each clock stop, and of the end of
+    each stop longer than STANDBY_STOP."""
+    windows = []
+    for start, end in standby_stops(cycles):
+        windows.append((start + STANDBY_SETTLE, min(end, start + STANDBY_STOP)))
+        if end - start > STANDBY_STOP:
+            windows.append((end - STANDBY_STOP + STANDBY_SETTLE, end))
     return windows
 
 
@@ -178,6 +194,18 @@ def power_pattern():
 
 POWER_FIRST_CYCLE = 4
 POWER_CYCLES = 10
+
+
+# decode race: reads that step the row group, the steps 3 to 4, 7 to 8, 15 to 0 and 0 to 5
+# among them, a read after a write and a read after an idle cycle
+DECODE_ROWS = (3, 4, 7, 8, 15, 0, 5)
+
+
+def decode_pattern():
+    cycles = [idle(), idle()]
+    cycles += [read(4 * row + row % 4) for row in DECODE_ROWS]
+    cycles += [write(4 * 3 + 3, ALL_ONES), read(4 * 4), idle(4 * 7 + 3), read(4 * 8), idle()]
+    return cycles
 
 
 # model chain: the two read rows hold opposite data, so every Q moves in the second read
@@ -364,6 +392,7 @@ def stimulus_files():
         "standby": sources(standby_pattern(), ramp=False) + state_conditions(),
         "power": sources(power_pattern(), ramp=False) + array_conditions(uniform_array(0)),
         "model": sources(model_pattern(), ramp=False),
+        "decode": sources(decode_pattern(), ramp=False),
         "model_array": ["VDD vdd 0 {vdd}"] + array_conditions(model_array(), "", MODEL_COLUMNS),
         "model_access": (sources(access_reads(), ramp=False)
                          + array_conditions(words_array(ACCESS_WORDS))),
@@ -372,7 +401,7 @@ def stimulus_files():
 
 
 def main():
-    folder = Path(__file__).resolve().parent / "stimulus"
+    folder = Path(__file__).resolve().parent.parent / "tests" / "cases"
     folder.mkdir(exist_ok=True)
     for name, text in stimulus_files().items():
         (folder / f"{name}.inc").write_text(text)

@@ -414,10 +414,12 @@ def foot(d):
     return min(sn.bar_y, vn.bar_y) - 0.4
 
 
-def main():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("kensel_column")
+def column(layout, name="kensel_column"):
+    """The column as cell name of layout: 16 cells, the foot, the end taps and the port labels.
+
+    Returns the cell and the bottom edge of its second-metal tracks.
+    """
+    top = layout.create_cell(name)
     cell, marks = bitcell(layout)
     d = Drawing(layout, top)
     for row in range(ROWS):
@@ -426,23 +428,30 @@ def main():
         else:
             trans = db.DCplxTrans(1, 0, False, db.DVector(0, row * CELL_H))
         top.insert(db.DCellInstArray(cell.cell_index(), trans))
-        for name, (x, y, layer) in marks.items():
+        for mark, (x, y, layer) in marks.items():
             p = trans * db.DPoint(x, y)
-            d.label(layer, f"XCELL{row}/{name}", p.x, p.y)
+            d.label(layer, f"XCELL{row}/{mark}", p.x, p.y)
         wl = trans * db.DPoint(0.3, sum(WL_RAIL) / 2)
         d.label(MET3, f"WL{row}", wl.x, wl.y)
     height = ROWS * CELL_H
     base = foot(d)
     top_edge = end_taps(d, height, 1)
-    for name, x in TRACKS.items():
-        reach = top_edge if name in ("VSS", "VDD") else height
+    for track, x in TRACKS.items():
+        reach = top_edge if track in ("VSS", "VDD") else height
         d.box(MET2, x - TRACK_W / 2, base, x + TRACK_W / 2, reach)
-        if name != "VVSS":
-            d.label(MET2, name, x, base + 0.2)
+        if track != "VVSS":
+            d.label(MET2, track, x, base + 0.2)
     d.label(MET2, "VVSS", TRACKS["VVSS"], height / 2)
-    for name, x in PORT_LINES.items():
+    for port, x in PORT_LINES.items():
         d.box(MET2, x - TRACK_W / 2, base, x + TRACK_W / 2, -0.6)
-        d.label(MET2, name, x, base + 0.2)
+        d.label(MET2, port, x, base + 0.2)
+    return top, base
+
+
+def main():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    column(layout)
     OUT.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(OUT))
 

@@ -2,7 +2,9 @@
 
 // Event-driven model of the Kensel macro: 64 words of 4 bits, one access a rising edge
 // of CLK with CE high. Setup and hold are checked here, since Icarus skips specify blocks;
-// an input that moves inside the window counts as unknown for that edge.
+// an input that moves inside the window counts as unknown for that edge. A change of CLK
+// that may be a rising edge (0 to X or Z, X or Z to 1) makes Q and every word that may be
+// written unknown when CE may be high; 1 to X or Z and X or Z to 0 cannot rise and do nothing.
 module kensel_macro #(
   parameter real ACCESS_NS = 3.06,
   parameter real OUTPUT_HOLD_NS = 2.5,
@@ -34,10 +36,13 @@ module kensel_macro #(
   logic [5:0] sampled_a;
   logic [3:0] sampled_d;
   logic       cycle_ce, cycle_we;
+  bit         cycle_clock;
   logic [5:0] cycle_a;
   logic [3:0] cycle_d;
   logic [3:0] before_edge [0:63];
   int         read_token = 0;
+  int         access_token = 0;
+  logic [3:0] read_word;
 
   // last change of each input; time 0 counts as one
   realtime ce_changed = 0.0;
@@ -47,6 +52,10 @@ module kensel_macro #(
   logic       last_ce, last_we;
   logic [5:0] last_a;
   logic [3:0] last_d;
+  logic       last_clk;
+
+  // a level set at declaration gives no event
+  initial last_clk = CLK;
 
   function automatic bit may_match(input logic [5:0] pattern, input int word);
     for (int bit_index = 0; bit_index < 6; bit_index++)
@@ -62,61 +71,75 @@ module kensel_macro #(
     return word;
   endfunction
 
-  task automatic schedule_read(input int token, input logic [3:0] word);
-    fork
-      begin
-        #(OUTPUT_HOLD_NS);
-        if (token == read_token)
-          Q = 4'bx;
-        #(ACCESS_NS > OUTPUT_HOLD_NS ? ACCESS_NS - OUTPUT_HOLD_NS : 0.0);
-        if (token == read_token)
-          Q = word;
-      end
-    join_none
+  // Q goes unknown at the output hold of every read that may have started, even one that a
+  // later event has replaced, since that event cannot bring the old word back; only the last
+  // read's word reaches Q. The delayed assignments keep their values, which a fork in an
+  // automatic task does not in Icarus: its frame is reused by the next call.
+  task automatic schedule_read(input logic [3:0] word);
+    read_token++;
+    read_word = word;
+    Q <= #(OUTPUT_HOLD_NS) 4'bx;
+    access_token <= #(ACCESS_NS > OUTPUT_HOLD_NS ? ACCESS_NS : OUTPUT_HOLD_NS) read_token;
   endtask
 
+  always @(access_token)
+    if (access_token == read_token)
+      Q = read_word;
+
   // One cycle on the array as it stood before the edge; run again with more unknown
-  // inputs when one of them moves inside the hold window.
+  // inputs when one of them moves inside the hold window. After an unknown clock edge a
+  // word that may be written is unknown in every bit, not merged with D: a clock pulse of
+  // unknown width may leave the write, and the latched data, half done.
   task automatic run_cycle();
     logic certain;
     for (int word = 0; word < 64; word++)
       memory[word] = before_edge[word];
     if (cycle_ce === 1'b0)
       return;
-    certain = cycle_ce === 1'b1 && !$isunknown(cycle_a);
+    certain = cycle_clock && cycle_ce === 1'b1 && !$isunknown(cycle_a);
     if (cycle_we !== 1'b0)
       for (int word = 0; word < 64; word++)
         if (may_match(cycle_a, word))
-          memory[word] = certain && cycle_we === 1'b1 ? cycle_d : merge(memory[word], cycle_d);
-    if (cycle_we !== 1'b1) begin
-      read_token++;
-      schedule_read(read_token, certain && cycle_we === 1'b0 ? memory[cycle_a] : 4'bx);
+          memory[word] = !cycle_clock ? 4'bx
+                       : certain && cycle_we === 1'b1 ? cycle_d : merge(memory[word], cycle_d);
+    if (cycle_we !== 1'b1 || !cycle_clock) begin
+      schedule_read(certain && cycle_we === 1'b0 ? memory[cycle_a] : 4'bx);
     end
   endtask
 
   // setup: an input that moved less than SETUP_NS before the edge is unknown
-  always @(posedge CLK)
-    if (CLK === 1'b1) begin
-      edge_time = $realtime;
-      sampled_ce = CE;
-      sampled_we = WE;
-      sampled_a = A;
-      sampled_d = D;
-      if (edge_time - ce_changed < SETUP_NS) sampled_ce = 1'bx;
-      if (edge_time - we_changed < SETUP_NS) sampled_we = 1'bx;
-      for (int bit_index = 0; bit_index < 6; bit_index++)
-        if (edge_time - a_changed[bit_index] < SETUP_NS) sampled_a[bit_index] = 1'bx;
-      for (int bit_index = 0; bit_index < 4; bit_index++)
-        if (edge_time - d_changed[bit_index] < SETUP_NS) sampled_d[bit_index] = 1'bx;
-      cycle_ce = sampled_ce;
-      cycle_we = sampled_we;
-      cycle_a = sampled_a;
-      cycle_d = sampled_d;
-      for (int word = 0; word < 64; word++)
-        before_edge[word] = memory[word];
+  task automatic sample_edge(input bit clock_known);
+    edge_time = $realtime;
+    sampled_ce = CE;
+    sampled_we = WE;
+    sampled_a = A;
+    sampled_d = D;
+    if (edge_time - ce_changed < SETUP_NS) sampled_ce = 1'bx;
+    if (edge_time - we_changed < SETUP_NS) sampled_we = 1'bx;
+    for (int bit_index = 0; bit_index < 6; bit_index++)
+      if (edge_time - a_changed[bit_index] < SETUP_NS) sampled_a[bit_index] = 1'bx;
+    for (int bit_index = 0; bit_index < 4; bit_index++)
+      if (edge_time - d_changed[bit_index] < SETUP_NS) sampled_d[bit_index] = 1'bx;
+    cycle_ce = sampled_ce;
+    cycle_we = sampled_we;
+    cycle_a = sampled_a;
+    cycle_d = sampled_d;
+    cycle_clock = clock_known;
+    for (int word = 0; word < 64; word++)
+      before_edge[word] = memory[word];
+    if (clock_known)
       count_cycle();
-      run_cycle();
-    end
+    run_cycle();
+  endtask
+
+  // clean and unknown rising edges; energy counts the clean ones
+  always @(CLK) begin
+    if (last_clk === 1'b0 && CLK === 1'b1)
+      sample_edge(1'b1);
+    else if (last_clk === 1'b0 && $isunknown(CLK) || $isunknown(last_clk) && CLK === 1'b1)
+      sample_edge(1'b0);
+    last_clk = CLK;
+  end
 
   // hold: an input that moves less than HOLD_NS after the edge is unknown for it
   function automatic bit in_hold();

@@ -13,7 +13,7 @@ XMNA N2 A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.09 as=0.24 pd=1.05 
 .ends kensel_coldrv_nand3
 
 .subckt kensel_coldrv_wdrv A Y VDD VSS
-XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak: WWL rise of 0.3 ns or more at ff, under 0.8 ns at ss
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak: drawn, WWL rises in 0.41 ns at ff and 0.71 ns at ss, WWLB with more wire in 0.53 and 0.91 ns
 XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ holds the line low
 .ends kensel_coldrv_wdrv
 

@@ -68,6 +68,13 @@ XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=
 XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.9 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends kensel_ctrl_delay_long
 
+* Read tap stage: at l=0.65 a read's row enable trails the decoded address by 0.15 ns at
+* ff, 1.98 V, -40 C, where the chain runs fastest against the flip-flops, and by 0.43 ns at ss
+.subckt kensel_ctrl_delay_read A Y VDD VSS
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.65 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.65 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends kensel_ctrl_delay_read
+
 * Two-input NAND, minimum size
 .subckt kensel_ctrl_nand2 A B Y VDD VSS
 XMNA Y A N1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.09 pd=2.26 ps=1.05
@@ -90,7 +97,7 @@ XMN_WSEL WSEL WSEL_N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 XMP_WSEL WSEL WSEL_N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the rise times VVSS
 .ends kensel_ctrl_select
 
-.subckt kensel_ctrl CLK CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 AQ2 AQ3 AQ4 AQ5 DQ0 DQ1 DQ2 DQ3 CS0 CS1 CS2 CS3 WSEL0 WSEL1 WSEL2 WSEL3 WLEN WWLEN PREB RLAT RDEN RDONE VDD VSS
+.subckt kensel_ctrl CLK CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 AQ2 AQ3 AQ4 AQ5 DQ0 DQ1 DQ2 DQ3 CS0 CS1 CS2 CS3 WSEL0 WSEL1 WSEL2 WSEL3 WLEN WWLEN PREB RLAT RLATB RDEN RDONE VDD VSS
 
 * clock buffer; CKB leads CK by a stage
 XMN_CKB CKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ 12 flip-flops and wire, 45 fF
@@ -127,14 +134,16 @@ XWRITE_N CE_REG WE_REG WRITE_N VDD VSS kensel_ctrl_nand2
 XMN_WRITE WRITE WRITE_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86 $ two gates
 XMP_WRITE WRITE WRITE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.37 as=0.37 pd=3.1 ps=3.1
 XREAD_N CE_REG WE_REG_N RDEN_N VDD VSS kensel_ctrl_nand2
-XMN_RDEN RDEN RDEN_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 replica M8 gates, the RLAT gate and 10 fF of wire
+XMN_RDEN RDEN RDEN_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the WLEN and RLAT gates and 10 fF of wire
 XMP_RDEN RDEN RDEN_N VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* delay chain from CK: CLOCK_DELAYED after 4 stages, WLEN_TAP after 6, WWLEN_TAP after 8
+* delay chain from CK: CLOCK_DELAYED after 4 stages, WLEN_TAP after 6, WWLEN_TAP after 8;
+* READ_TAP is a fourth stage of its own, placed by the row decoder's lead
 XDELAY1 CK DELAY1 VDD VSS kensel_ctrl_delay
 XDELAY2 DELAY1 DELAY2 VDD VSS kensel_ctrl_delay
 XDELAY3 DELAY2 DELAY3 VDD VSS kensel_ctrl_delay
 XDELAY4 DELAY3 CLOCK_DELAYED VDD VSS kensel_ctrl_delay
+XDELAY_READ DELAY3 READ_TAP VDD VSS kensel_ctrl_delay_read
 XDELAY5 CLOCK_DELAYED DELAY5 VDD VSS kensel_ctrl_delay
 XDELAY6 DELAY5 WLEN_TAP VDD VSS kensel_ctrl_delay
 XDELAY7 WLEN_TAP DELAY7 VDD VSS kensel_ctrl_delay_long
@@ -153,13 +162,19 @@ XSELECT1 A1_REG_N A0_REG WEN CS1 WSEL1 VDD VSS kensel_ctrl_select
 XSELECT2 A1_REG A0_REG_N WEN CS2 WSEL2 VDD VSS kensel_ctrl_select
 XSELECT3 A1_REG A0_REG WEN CS3 WSEL3 VDD VSS kensel_ctrl_select
 
-* WLEN: CLK and WLEN_TAP and CE_REG; CLK straight from the pin, so that WLEN falls with it
-XMN_WLEN_TAP WLEN_N WLEN_TAP WLEN_STACK1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.16 pd=3.58 ps=1.71 $ three in series drive the WLEN driver, 15 fF
-XMN_WLEN_CLK WLEN_STACK1 CLK WLEN_STACK0 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.16 as=0.16 pd=1.71 ps=1.71
-XMN_WLEN_CE WLEN_STACK0 CE_REG VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.16 as=0.44 pd=1.71 ps=3.58
-XMP_WLEN_TAP WLEN_N WLEN_TAP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* WLEN: CLK and (RDEN and READ_TAP or WRITE and WLEN_TAP); CLK straight from the pin, so that
+* WLEN falls with it. A read needs no settled VVSS, so its word line starts two stages earlier.
+XMN_WLEN_READ_TAP WLEN_N READ_TAP WLEN_READ VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.16 pd=3.58 ps=1.71 $ three in series drive the WLEN driver, 15 fF
+XMN_WLEN_READ WLEN_READ RDEN WLEN_STACK VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.16 as=0.16 pd=1.71 ps=1.71
+XMN_WLEN_TAP WLEN_N WLEN_TAP WLEN_WRITE VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.16 pd=3.58 ps=1.71
+XMN_WLEN_WRITE WLEN_WRITE WRITE WLEN_STACK VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.16 as=0.16 pd=1.71 ps=1.71
+XMN_WLEN_CLK WLEN_STACK CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.32 as=0.44 pd=3.42 ps=3.58
 XMP_WLEN_CLK WLEN_N CLK VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ WLEN falls 0.25 ns after CLK at ss
-XMP_WLEN_CE WLEN_N CE_REG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the taps and flags only turn WLEN off after CLK has, so minimum
+XMP_WLEN_READ_TAP WLEN_N READ_TAP WLEN_PULL VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_WLEN_READ WLEN_N RDEN WLEN_PULL VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_WLEN_TAP WLEN_PULL WLEN_TAP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_WLEN_WRITE WLEN_PULL WRITE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN_WLEN WLEN WLEN_N VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives 80 fF
 XMP_WLEN WLEN WLEN_N VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 ad=1.31 as=1.31 pd=9.58 ps=9.58
 
@@ -173,15 +188,16 @@ XMP_WWLEN_WRITE WWLEN_N WRITE VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.18 ad=0
 XMN_WWLEN WWLEN WWLEN_N VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ drives 75 fF
 XMP_WWLEN WWLEN WWLEN_N VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* RLAT: WLEN and RDEN and RDONE; RDONE, the replica's sense output, arrives last
-XMN_RLAT_DONE RLAT_N RDONE RLAT_STACK1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.11 pd=2.58 ps=1.21 $ drives the RLAT driver, 5 fF
-XMN_RLAT_WLEN RLAT_STACK1 WLEN RLAT_STACK0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.11 as=0.11 pd=1.21 ps=1.21
-XMN_RLAT_READ RLAT_STACK0 RDEN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.11 as=0.29 pd=1.21 ps=2.58
-XMP_RLAT_DONE RLAT_N RDONE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMP_RLAT_WLEN RLAT_N WLEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMP_RLAT_READ RLAT_N RDEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMN_RLAT RLAT RLAT_N VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ drives 40 fF
-XMP_RLAT RLAT RLAT_N VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.73 as=0.73 pd=5.62 ps=5.62
+* RLAT: WLEN and RDEN and RDONE; RDONE, the replica's sense output, arrives last.
+* RLATB opens the read muxes' latch pfets a gate ahead of RLAT.
+XMN_RLAT_DONE RLATB RDONE RLAT_STACK1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.21 pd=4.58 ps=2.21 $ drives RLATB, 30 fF
+XMN_RLAT_WLEN RLAT_STACK1 WLEN RLAT_STACK0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.21 as=0.21 pd=2.21 ps=2.21
+XMN_RLAT_READ RLAT_STACK0 RDEN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.21 as=0.58 pd=2.21 ps=4.58
+XMP_RLAT_DONE RLATB RDONE VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ closes the latch after WLEN, not timed
+XMP_RLAT_WLEN RLATB WLEN VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XMP_RLAT_READ RLATB RDEN VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XMN_RLAT RLAT RLATB VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ drives 30 fF
+XMP_RLAT RLAT RLATB VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.73 as=0.73 pd=5.62 ps=5.62
 
 * PREB: CLK or WLEN delayed by two stages, so that it falls after every word line
 XMN_WLEN_DELAY1 WLEN_DELAY1 WLEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, for delay

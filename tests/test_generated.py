@@ -29,7 +29,7 @@ class GeneratedTest(unittest.TestCase):
     def test_stimulus(self):
         for name, text in stimulus.stimulus_files().items():
             with self.subTest(name=name):
-                self.assertEqual((ROOT / "benches" / "stimulus" / f"{name}.inc").read_text(), text)
+                self.assertEqual((ROOT / "tests" / "cases" / f"{name}.inc").read_text(), text)
 
     def test_every_read_follows_a_write(self):
         for pattern in (stimulus.macro_pattern(), stimulus.access_pattern()):
@@ -105,6 +105,32 @@ class PatternTest(unittest.TestCase):
             self.assertEqual(level(edge + stimulus.HOLD_NS - 0.01), value)
             self.assertEqual(level(edge + stimulus.HOLD_NS + stimulus.EDGE_NS + 0.01), 1 - value)
 
+
+    def test_standby_ends_with_a_long_stop_after_a_read(self):
+        cycles = stimulus.standby_pattern()
+        start, end = stimulus.standby_stops(cycles)[-1]
+        self.assertEqual(end, len(cycles))
+        self.assertTrue(cycles[start - 1].enable and not cycles[start - 1].write)
+        first, last = stimulus.standby_windows(cycles)[-1]
+        self.assertEqual(last, end)
+        last_fall = stimulus.edge_ns(start - 1) + stimulus.PERIOD_NS / 2
+        self.assertGreaterEqual(stimulus.edge_ns(first) - last_fall, 10000.0)
+
+    def test_standby_keeps_its_short_stops(self):
+        cycles = stimulus.standby_pattern()
+        stops = stimulus.standby_stops(cycles)
+        self.assertEqual([end - start for start, end in stops[:2]], [stimulus.STANDBY_STOP] * 2)
+        self.assertEqual([cycles[start - 1] for start, _ in stops[:2]], [stimulus.read(0), stimulus.idle()])
+        self.assertEqual(len(stimulus.standby_windows(cycles)), 4)
+
+    def test_standby_deck_runs_to_the_end_of_its_pattern(self):
+        deck = (ROOT / "benches" / "standby.sp").read_text().splitlines()
+        tran = [line.split() for line in deck if line.lower().startswith(".tran")]
+        self.assertEqual(len(tran), 1)
+        _, _, stop, _, maximum = tran[0]
+        self.assertEqual(stop, f"{stimulus.stop_ns(stimulus.standby_pattern()):.1f}n")
+        window_ns = (stimulus.STANDBY_STOP - stimulus.STANDBY_SETTLE) * stimulus.PERIOD_NS
+        self.assertLessEqual(5 * float(maximum.rstrip("n")), window_ns)
 
 class ScaleWiringTest(unittest.TestCase):
     def test_capacitors_are_scaled_and_devices_kept(self):

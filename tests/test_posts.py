@@ -11,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
+import decode  # noqa: E402
 import post_access  # noqa: E402
 import post_droop  # noqa: E402
 import post_macro  # noqa: E402
@@ -54,6 +55,19 @@ def clock(count):
     for n in range(count + 1):
         points += [(stimulus.edge_ns(n) - 0.05, VDD), (stimulus.edge_ns(n) + 9.95, 0.0)]
     return points
+
+
+def word_lines(cycles, glitch=None):
+    """The selected WL high from 2 to 10 ns into each read or write; glitch = (cycle, row,
+    volts) adds a 0.5 ns pulse 1 ns into that cycle."""
+    signals = {f"v(xmacro.wl{row})": [(0.0, 0.0)] for row in range(16)}
+    for n, cycle in enumerate(cycles):
+        edge = stimulus.edge_ns(n)
+        if cycle.enable:
+            signals[f"v(xmacro.wl{stimulus.word_row(cycle.address)})"] += [(edge + 2.0, VDD), (edge + 10.0, 0.0)]
+        if glitch is not None and glitch[0] == n:
+            signals[f"v(xmacro.wl{glitch[1]})"] += [(edge + 1.0, glitch[2]), (edge + 1.5, 0.0)]
+    return signals
 
 
 def write_file(folder, name, names, rows):
@@ -146,10 +160,10 @@ class MacroTest(unittest.TestCase):
             signals[f"v(xmacro.wwlb{column})"] = wwlb
         return signals
 
-    def run_post(self, flipped=None, leads=(1.0, 1.0), pulse=None, idle_pulses=()):
+    def run_post(self, flipped=None, leads=(1.0, 1.0), pulse=None, idle_pulses=(), glitch=None):
         stop = stimulus.stop_ns(self.cycles, 0.5)
         signals = {"v(clk)": clock(len(self.cycles)), **self.outputs(flipped, pulse),
-                   **self.write_lines(leads, idle_pulses)}
+                   **self.write_lines(leads, idle_pulses), **word_lines(self.cycles, glitch)}
         return post_macro.compute(table(stop, signals), self.cycles, VDD)
 
     def test_clean_pattern_has_no_error(self):
@@ -169,7 +183,8 @@ class MacroTest(unittest.TestCase):
     def test_vvss_moving_while_the_line_is_high_gives_a_negative_lead(self):
         cycles = self.cycles
         stop = stimulus.stop_ns(cycles, 0.5)
-        signals = {"v(clk)": clock(len(cycles)), **self.outputs(), **self.write_lines((1.0, 1.0))}
+        signals = {"v(clk)": clock(len(cycles)), **self.outputs(), **self.write_lines((1.0, 1.0)),
+                   **word_lines(cycles)}
         edge = stimulus.edge_ns(2)
         signals["v(xmacro.xcol0.vvss)"] = [(0.0, 0.0), (edge + 0.9, VDD), (edge + 5.0, 0.0)]
         self.assertLess(post_macro.compute(table(stop, signals), cycles, VDD)["vvss_lead_ns"], -1.0)
@@ -191,9 +206,27 @@ class MacroTest(unittest.TestCase):
         self.assertEqual(self.run_post(pulse=(6, 0))["q_pulses"], 2)
         self.assertEqual(self.run_post(pulse=(5, 3))["q_pulses"], 2)
 
+    def test_clean_word_lines_have_no_glitch(self):
+        self.assertLess(self.run_post()["wl_glitch_mv"], 1.0)
+
+    def test_a_planted_word_line_glitch_is_the_peak(self):
+        # cycle 3 reads word 0 in row 0; row 1 is word 5's, selected in cycles 2 and 4
+        self.assertAlmostEqual(self.run_post(glitch=(3, 1, 0.3))["wl_glitch_mv"], 300, delta=1)
+        self.assertAlmostEqual(self.run_post(glitch=(5, 0, 0.2))["wl_glitch_mv"], 200, delta=1)
+
+    def test_the_selected_word_line_is_no_glitch(self):
+        self.assertLess(self.run_post(glitch=(3, 0, 0.3))["wl_glitch_mv"], 1.0)
+
     def test_missing_clock_edges_fail(self):
         stop = stimulus.stop_ns(self.cycles, 0.5)
-        signals = {"v(clk)": clock(2), **self.outputs(), **self.write_lines((1.0, 1.0))}
+        signals = {"v(clk)": clock(2), **self.outputs(), **self.write_lines((1.0, 1.0)),
+                   **word_lines(self.cycles)}
+        with self.assertRaises(WaveError):
+            post_macro.compute(table(stop, signals), self.cycles, VDD)
+
+    def test_missing_word_lines_fail(self):
+        stop = stimulus.stop_ns(self.cycles, 0.5)
+        signals = {"v(clk)": clock(len(self.cycles)), **self.outputs(), **self.write_lines((1.0, 1.0))}
         with self.assertRaises(WaveError):
             post_macro.compute(table(stop, signals), self.cycles, VDD)
 
@@ -201,19 +234,29 @@ class MacroTest(unittest.TestCase):
 class AccessTest(unittest.TestCase):
     cycles = [idle(), write(0, 0), write(1, 0b1111), read(0), read(1), read(0), idle()]
 
-    def outputs(self, delays_ns):
+    def outputs(self, delays_ns, ramp_ns=0.0):
+        """Q of each read starts to move ramp_ns before it settles, delay after the edge."""
         signals = {f"v(q{bit})": [(0.0, 0.0)] for bit in range(4)}
         reads = [n for n, c in enumerate(self.cycles) if c.enable and not c.write]
         for n, delay in zip(reads, delays_ns):
             word = {0: 0, 1: 0b1111}[self.cycles[n].address]
             for bit in range(4):
-                signals[f"v(q{bit})"].append((stimulus.edge_ns(n) + delay - 0.05, VDD * ((word >> bit) & 1)))
+                level = VDD * ((word >> bit) & 1)
+                points = signals[f"v(q{bit})"]
+                settle = stimulus.edge_ns(n) + delay - 0.05
+                if ramp_ns and level != points[-1][1]:
+                    points.append((settle - ramp_ns, (points[-1][1] + level) / 2))
+                points.append((settle, level))
         return signals
 
-    def run_post(self, delays_ns):
+    def figures(self, delays_ns, ramp_ns=0.0, glitch=None):
         stop = stimulus.stop_ns(self.cycles, 0.5)
-        return post_access.compute(table(stop, {"v(clk)": clock(len(self.cycles)), **self.outputs(delays_ns)}),
-                                   self.cycles, VDD)["t_access_ns"]
+        signals = {"v(clk)": clock(len(self.cycles)), **self.outputs(delays_ns, ramp_ns),
+                   **word_lines(self.cycles, glitch)}
+        return post_access.compute(table(stop, signals), self.cycles, VDD)
+
+    def run_post(self, delays_ns):
+        return self.figures(delays_ns)["t_access_ns"]
 
     def test_slowest_read_in_either_order(self):
         self.assertAlmostEqual(self.run_post((2.0, 3.0, 2.0)), 3.0, delta=0.06)
@@ -221,10 +264,68 @@ class AccessTest(unittest.TestCase):
 
     def test_wrong_data_fails(self):
         stop = stimulus.stop_ns(self.cycles, 0.5)
-        signals = {"v(clk)": clock(len(self.cycles)), **self.outputs((2.0, 2.0, 2.0))}
+        signals = {"v(clk)": clock(len(self.cycles)), **self.outputs((2.0, 2.0, 2.0)),
+                   **word_lines(self.cycles)}
         signals["v(q2)"] = [(0.0, 0.0)]
         with self.assertRaises(WaveError):
             post_access.compute(table(stop, signals), self.cycles, VDD)
+
+    def test_hold_is_the_earliest_move_in_either_order(self):
+        # a step to mid-supply starts 1.05 ns after the edge and leaves the band 0.02 ns later
+        self.assertAlmostEqual(self.figures((3.0, 2.5, 3.0), ramp_ns=1.0)["t_hold_ns"], 1.47, delta=0.02)
+        self.assertAlmostEqual(self.figures((3.0, 3.0, 2.5), ramp_ns=1.0)["t_hold_ns"], 1.47, delta=0.02)
+
+    def test_a_read_that_moves_no_bit_has_no_hold(self):
+        # the first read shows 0000 over the reset level 0000; the later reads set the figure
+        self.assertAlmostEqual(self.figures((1.0, 3.0, 3.0))["t_hold_ns"], 2.96, delta=0.02)
+
+    def test_a_planted_glitch_in_the_access_reads(self):
+        self.assertLess(self.figures((2.0, 2.0, 2.0))["wl_glitch_mv"], 1.0)
+        self.assertAlmostEqual(self.figures((2.0, 2.0, 2.0), glitch=(4, 3, 0.25))["wl_glitch_mv"], 250, delta=1)
+
+
+class DecodeTest(unittest.TestCase):
+    cycles = [idle(), read(15), read(16), idle()]
+
+    def figures(self, falls_ns, settles_ns):
+        """In read k, the new decode settles settles_ns[k] and PLENB falls falls_ns[k] after the edge."""
+        signals = {"v(clk)": clock(len(self.cycles)), "v(wlen)": [(0.0, 0.0)], "v(rden)": [(0.0, 0.0)]}
+        for group in range(4):
+            signals[f"v(xrowdec.pl{group})"] = [(0.0, 0.0)]
+            signals[f"v(xrowdec.phsupply{group})"] = [(0.0, 0.0)]
+            signals[f"v(xrowdec.plenb{group})"] = [(0.0, VDD)]
+        reads = [n for n, c in enumerate(self.cycles) if c.enable]
+        for n, fall, settle in zip(reads, falls_ns, settles_ns):
+            edge = stimulus.edge_ns(n)
+            row = stimulus.word_row(self.cycles[n].address)
+            for group in range(4):
+                signals[f"v(xrowdec.pl{group})"].append((edge + settle, VDD * (row % 4 == group)))
+                signals[f"v(xrowdec.phsupply{group})"].append((edge + settle, VDD * (row // 4 == group)))
+            enable = signals[f"v(xrowdec.plenb{row % 4})"]
+            enable += [(edge + fall, 0.0), (edge + 10.0, VDD)]
+        stop = stimulus.stop_ns(self.cycles, 0.5)
+        return decode.decode_leads(table(stop, signals), self.cycles, VDD)
+
+    def test_lead_of_each_read_in_either_order(self):
+        # PLENB passes 90% 0.01 ns into its fall; a line is in its band 0.09 ns into its step
+        self.assertEqual([round(x / NS, 2) for x in self.figures((1.5, 1.5), (1.0, 0.8))], [0.42, 0.62])
+        self.assertEqual([round(x / NS, 2) for x in self.figures((1.5, 1.5), (0.8, 1.0))], [0.62, 0.42])
+
+    def test_a_late_decode_gives_a_negative_lead(self):
+        self.assertLess(min(self.figures((1.0, 1.0), (0.5, 1.5))), -0.4 * NS)
+
+    def test_a_read_with_no_row_enable_fails(self):
+        with self.assertRaises(WaveError):
+            self.figures((1.0, 30.0), (0.5, 0.5))
+
+    def test_the_bench_fails_without_its_kit(self):
+        with tempfile.TemporaryDirectory() as folder:
+            environment = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+            environment.update(SIGNOFF_DIR=folder, SIGNOFF_VDD="1.8")
+            result = subprocess.run([sys.executable, str(ROOT / "benches" / "decode.py")],
+                                    env=environment, capture_output=True, text=True)
+            self.assertNotEqual(result.returncode, 0)
+            self.assertNotIn(" = ", result.stdout)
 
 
 class DroopTest(unittest.TestCase):
@@ -250,40 +351,79 @@ class DroopTest(unittest.TestCase):
 
 
 class StandbyTest(unittest.TestCase):
-    cycles = [idle(), read(0), *[stimulus.stopped()] * 7, idle(), *[stimulus.stopped()] * 7]
+    stopped = stimulus.stopped()
+    cycles = [idle(), read(0), *[stopped] * 7, idle(), *[stopped] * 7, read(63),
+              *[stopped] * stimulus.STANDBY_LONG_STOP]
 
-    def state_table(self, first_ua, second_ua, clock_in_window=False):
-        (a, b), (c, d) = stimulus.standby_windows(self.cycles)
-        stop = stimulus.stop_ns(self.cycles)
-        current = [(0.0, -50e-6), (stimulus.edge_ns(a) - 1, -first_ua * 1e-6),
-                   (stimulus.edge_ns(b), -50e-6), (stimulus.edge_ns(c) - 1, -second_ua * 1e-6)]
+    def state_table(self, currents_ua, clock_in=None, cycles=None):
+        """Supply current of 50 uA, and of currents_ua in the windows from 1 ns before each;
+        clock_in (window index) adds a clock pulse in that window."""
+        cycles = cycles or self.cycles
+        windows = stimulus.standby_windows(cycles)
+        current = [(0.0, -50e-6)]
+        for (first, last), value in zip(windows, currents_ua):
+            current += [(stimulus.edge_ns(first) - 1, -value * 1e-6), (stimulus.edge_ns(last), -50e-6)]
         edges = [(0.0, 0.0)]
-        for n, cycle in enumerate(self.cycles):
-            if cycle.clocked or (clock_in_window and n == c + 1):
+        for n, cycle in enumerate(cycles):
+            if cycle.clocked or (clock_in is not None and n == windows[clock_in][0] + 1):
                 edges += [(stimulus.edge_ns(n), VDD), (stimulus.edge_ns(n) + 10, 0.0)]
-        return table(stop, {"v(clk)": edges, "i(vdd)": current})
+        return self.sparse_table(stimulus.stop_ns(cycles), {"v(clk)": edges, "i(vdd)": current})
 
-    def run_post(self, zeros, ones, clock_in_window=False):
-        tables = [self.state_table(*zeros), self.state_table(*ones, clock_in_window)]
-        return post_standby.compute(tables, self.cycles, VDD)["i_standby_ua"]
+    @staticmethod
+    def sparse_table(stop, signals):
+        """As table(), on the corners only, since the long stop is 10 us."""
+        shapes = {name: steps(sorted(p for p in points if p[0] < stop), stop) for name, points in signals.items()}
+        grid = sorted({t for times, _ in shapes.values() for t in times})
+        columns = [[waves.value_at(times, values, t) for t in grid] for times, values in shapes.values()]
+        return Waves(["time", *shapes], [grid, *columns])
+
+    def run_post(self, zeros, ones, clock_in=None):
+        tables = [self.state_table(zeros), self.state_table(ones, clock_in)]
+        return post_standby.compute(tables, self.cycles, VDD)
+
+    def test_windows_of_the_short_and_the_long_stops(self):
+        long_start = len(self.cycles) - stimulus.STANDBY_LONG_STOP
+        self.assertEqual(stimulus.standby_windows(self.cycles),
+                         [(7, 9), (15, 17), (long_start + 5, long_start + 10),
+                          (len(self.cycles) - 5, len(self.cycles))])
 
     def test_largest_current_in_either_order(self):
-        self.assertAlmostEqual(self.run_post((2.0, 3.0), (1.0, 1.5)), 3.0, places=6)
-        self.assertAlmostEqual(self.run_post((3.0, 2.0), (1.0, 1.5)), 3.0, places=6)
-        self.assertAlmostEqual(self.run_post((1.0, 1.5), (2.0, 3.0)), 3.0, places=6)
-        self.assertAlmostEqual(self.run_post((1.0, 1.5), (3.0, 2.0)), 3.0, places=6)
+        for zeros, ones in (((2.0, 3.0, 1.0, 1.0), (1.0, 1.5, 1.0, 1.0)),
+                            ((3.0, 2.0, 1.0, 1.0), (1.0, 1.5, 1.0, 1.0)),
+                            ((1.0, 1.5, 1.0, 1.0), (2.0, 3.0, 1.0, 1.0)),
+                            ((1.0, 1.5, 1.0, 1.0), (3.0, 2.0, 1.0, 1.0))):
+            self.assertAlmostEqual(self.run_post(zeros, ones)["i_standby_ua"], 3.0, places=6)
+
+    def test_current_at_the_end_of_the_long_stop(self):
+        figures = self.run_post((1.0, 1.0, 1.0, 4.0), (1.0, 1.0, 1.0, 2.5))
+        self.assertAlmostEqual(figures["i_standby_ua"], 4.0, places=6)
+        self.assertAlmostEqual(figures["i_long_stop_ua"], 4.0, places=6)
+        figures = self.run_post((1.0, 3.0, 2.0, 1.2), (1.0, 1.0, 1.0, 1.5))
+        self.assertAlmostEqual(figures["i_standby_ua"], 3.0, places=6)
+        self.assertAlmostEqual(figures["i_long_stop_ua"], 1.5, places=6)
 
     def test_current_of_the_wrong_sign_fails(self):
         with self.assertRaises(WaveError):
-            self.run_post((-2.0, 3.0), (1.0, 1.0))
+            self.run_post((-2.0, 3.0, 1.0, 1.0), (1.0, 1.0, 1.0, 1.0))
+        with self.assertRaises(WaveError):
+            self.run_post((2.0, 3.0, 1.0, 1.0), (1.0, 1.0, 1.0, -1.0))
 
     def test_a_moving_clock_fails(self):
-        with self.assertRaises(WaveError):
-            self.run_post((2.0, 3.0), (2.0, 3.0), clock_in_window=True)
+        for window in (1, 3):
+            with self.subTest(window=window), self.assertRaises(WaveError):
+                self.run_post((2.0, 3.0, 1.0, 1.0), (2.0, 3.0, 1.0, 1.0), clock_in=window)
 
     def test_a_missing_state_fails(self):
         with self.assertRaises(WaveError):
-            post_standby.compute([self.state_table(1.0, 1.0)], self.cycles, VDD)
+            post_standby.compute([self.state_table((1.0, 1.0, 1.0, 1.0))], self.cycles, VDD)
+
+    def test_a_pattern_without_a_long_stop_after_a_read_fails(self):
+        short = self.cycles[:17]
+        after_idle = self.cycles[:17] + [idle()] + [self.stopped] * stimulus.STANDBY_LONG_STOP
+        for cycles in (short, after_idle):
+            with self.subTest(length=len(cycles)), self.assertRaises(WaveError):
+                tables = [self.state_table((1.0,) * 4, cycles=cycles)] * 2
+                post_standby.compute(tables, cycles, VDD)
 
 
 class PowerTest(unittest.TestCase):

@@ -1,4 +1,4 @@
-"""Writes doc/kensel_column.png, a picture of the drawn bit column, from its GDS.
+"""Writes a PNG picture of a drawn block from its GDS (by default the bit column).
 
 Run as: klayout -zz -r tools/layout_png.py [-rd gds=...] [-rd png=...] [-rd width=...]
 """

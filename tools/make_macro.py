@@ -38,7 +38,7 @@ def macro():
         "",
         "* control and row decoder",
         instance("XCTRL", ["CLK", "CE", "WE", *address, *data, *row_address, *data_q,
-                           *selects, *write_selects, "WLEN", "WWLEN", "PREB", "RLAT", "RDEN",
+                           *selects, *write_selects, "WLEN", "WWLEN", "PREB", "RLAT", "RLATB", "RDEN",
                            "RDONE", "VDD", "VSS"], "kensel_ctrl"),
         instance("XROWDEC", [*row_address, "WLEN", *word_lines, "VDD", "VSS"], "kensel_rowdec"),
         "",
@@ -53,17 +53,17 @@ def macro():
                                              f"WWL{c}", f"WWLB{c}", f"VVSSB{c}", f"RBL{c}",
                                              "VDD", "VSS"], "kensel_coldrv"))
     lines += ["", "* replica column, beside column 15",
-              instance("XREPLICA", [*word_lines, "RDEN", "PREB", "RBLR", "RDONE", "VDD", "VSS"],
+              instance("XREPLICA", [*word_lines, "VDD", "PREB", "RBLR", "RDONE", "VDD", "VSS"],
                        "kensel_replica")]
     lines += ["", "* read muxes"]
     for b in range(BITS):
         lines.append(instance(f"XMUX{b}", [*(f"SO{4 * b + p}" for p in range(4)), *selects,
-                                           "RLAT", f"Q{b}", "VDD", "VSS"], "kensel_readmux"))
+                                           "RLAT", "RLATB", f"Q{b}", "VDD", "VSS"], "kensel_readmux"))
     lines += ["", "* row wire from the decoder to the array and across the replica; the drawn",
               "* columns carry their own"]
     lines += [f"CWL{r} WL{r} VSS 5f" for r in range(ROWS)]
     lines += ["", "* estimated control wire across the 48 um array"]
-    for net, farads in [("WLEN", "20f"), ("WWLEN", "15f"), ("PREB", "15f"), ("RLAT", "10f"),
+    for net, farads in [("WLEN", "20f"), ("WWLEN", "15f"), ("PREB", "15f"), ("RLAT", "10f"), ("RLATB", "10f"),
                         ("RDEN", "10f"), ("RDONE", "10f")]:
         lines.append(f"C{net} {net} VSS {farads}")
     for p in range(4):

@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 
 // The macro model alone: read and write timing, setup and hold violations, unknown
-// inputs and the energy count. Each cycle is 20 ns, with the inputs set 5 ns before the
+// inputs, an unknown clock and the energy count. Each cycle is 20 ns, with the inputs set 5 ns before the
 // edge unless a case moves them. Prints "result failures=N" at the end.
 module timing_tb;
 
@@ -218,6 +218,70 @@ module timing_tb;
     write(6'd28, 4'b0011);
     cycle(1'bx, 1'b1, 6'd28, 4'b0101);
     read(6'd28, 4'b0xx1, "unknown chip enable in a write");
+
+    // unknown clock; the written word is unknown even in the bits that D would keep
+    write(6'd40, 4'b0101);
+    write(6'd41, 4'b1100);
+    read(6'd41, 4'b1100, "read before the unknown clock");
+    set_inputs(1'b1, 1'b1, 6'd40, 4'b0110);
+    #5 CLK = 1'bx;
+    #2.4 expect_q(4'b1100, "clock 0 to X in a write, before output hold");
+    #0.2 expect_q(4'bxxxx, "clock 0 to X in a write, output");
+    finish_cycle(2.6);
+    read(6'd40, 4'bxxxx, "clock 0 to X in a write, written word");
+    read(6'd41, 4'b1100, "clock 0 to X in a write, other word");
+
+    set_inputs(1'b0, 1'b1, 6'd41, 4'b0011);
+    #5 CLK = 1'bx;
+    #0.05 A = 6'd42;
+    D = 4'b1111;
+    #5 expect_q(4'b1100, "clock 0 to X with chip enable low, output");
+    finish_cycle(5.05);
+    read(6'd41, 4'b1100, "clock 0 to X with chip enable low, word");
+
+    set_inputs(1'b1, 1'b0, 6'd41, 4'd0);
+    #5 CLK = 1'bz;
+    #0.5 CLK = 1'b1;
+    #1.9 expect_q(4'b1100, "clock 0 to Z to 1 in a read, before output hold");
+    #0.2 expect_q(4'bxxxx, "clock 0 to Z to 1 in a read, output hold of the first change");
+    #2.9 expect_q(4'bxxxx, "clock 0 to Z to 1 in a read, output");
+    finish_cycle(5.5);
+    read(6'd41, 4'b1100, "clock 0 to Z to 1 in a read, word");
+
+    // a later clean edge replaces the read of an unknown one
+    set_inputs(1'b1, 1'b0, 6'd41, 4'd0);
+    #5 CLK = 1'bx;
+    #0.5 CLK = 1'b0;
+    #0.5 CLK = 1'b1;
+    count(1'b1, 1'b0);
+    #1.4 expect_q(4'b1100, "clock 0 to X to 0 to 1 in a read, before output hold");
+    #0.2 expect_q(4'bxxxx, "clock 0 to X to 0 to 1 in a read, output hold of the first change");
+    #0.6 expect_q(4'bxxxx, "clock 0 to X to 0 to 1 in a read, before the access of the clean edge");
+    #0.9 expect_q(4'b1100, "clock 0 to X to 0 to 1 in a read, output");
+    finish_cycle(4.1);
+
+    // a fall through X is no edge
+    set_inputs(1'b1, 1'b1, 6'd43, 4'b1001);
+    #5 CLK = 1'b1;
+    count(1'b1, 1'b1);
+    #10 CLK = 1'bx;
+    #0.5 CLK = 1'b0;
+    #4.5;
+    expect_q(4'b1100, "clock 1 to X to 0 after a write, output");
+    read(6'd43, 4'b1001, "clock 1 to X to 0 after a write, word");
+
+    // a rise out of X from high may be an edge
+    write(6'd44, 4'b0011);
+    set_inputs(1'b1, 1'b1, 6'd44, 4'b0110);
+    #5 CLK = 1'b1;
+    count(1'b1, 1'b1);
+    #5 CLK = 1'bx;
+    #0.5 CLK = 1'b1;
+    #2.4 expect_q(4'b1001, "clock 1 to X to 1 in a write, before output hold");
+    #0.2 expect_q(4'bxxxx, "clock 1 to X to 1 in a write, output");
+    finish_cycle(8.1);
+    read(6'd44, 4'bxxxx, "clock 1 to X to 1 in a write, word");
+    read(6'd43, 4'b1001, "clock 1 to X to 1 in a write, other word");
 
     // energy
     idle();

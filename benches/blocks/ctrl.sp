@@ -247,7 +247,7 @@ VRDONE rdone_source 0 PWL(
 + )
 RRDONE rdone_source rdone 1k
 
-XDUT clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 aq2 aq3 aq4 aq5 dq0 dq1 dq2 dq3 cs0 cs1 cs2 cs3 wsel0 wsel1 wsel2 wsel3 wlen wwlen preb rlat rden rdone vdd vss kensel_ctrl
+XDUT clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 aq2 aq3 aq4 aq5 dq0 dq1 dq2 dq3 cs0 cs1 cs2 cs3 wsel0 wsel1 wsel2 wsel3 wlen wwlen preb rlat rlatb rden rdone vdd vss kensel_ctrl
 
 * loads of the macro
 CLOAD_AQ2 aq2 0 20f
@@ -269,7 +269,8 @@ CLOAD_WSEL3 wsel3 0 70f
 CLOAD_WLEN wlen 0 100f
 CLOAD_WWLEN wwlen 0 75f
 CLOAD_PREB preb 0 50f
-CLOAD_RLAT rlat 0 40f
+CLOAD_RLAT rlat 0 30f
+CLOAD_RLATB rlatb 0 30f
 CLOAD_RDEN rden 0 30f
 
 .options klu bypass=1

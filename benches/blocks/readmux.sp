@@ -73,8 +73,10 @@ VRLAT rlats 0 pwl(
 + 55.2n 0  61n 0  61.2n {vdd}  65n {vdd}  65.2n 0  71n 0  71.2n {vdd}  75n {vdd}
 + 75.2n 0)
 RRLAT rlats rlat 1k
+BRLATB rlatbs 0 V = {vdd} - v(rlats)
+RRLATB rlatbs rlatb 1k
 
-XDUT so0 so1 so2 so3 cs0 cs1 cs2 cs3 rlat q vdd 0 kensel_readmux
+XDUT so0 so1 so2 so3 cs0 cs1 cs2 cs3 rlat rlatb q vdd 0 kensel_readmux
 
 * Q load: flop D input and 20 fF
 XFF 0 q 0 0 vdd vdd qff sky130_fd_sc_hd__dfxtp_1

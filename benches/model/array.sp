@@ -30,11 +30,11 @@ XCOLDRV6 wsel2 dq1 wwlen wlen wwl6 wwlb6 vvssb6 rbl6 vdd_coldrv 0 kensel_coldrv
 XCOL7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wwl7 wwlb7 vvssb7 preb rbl7 so7 vdd_array 0 kensel_column
 XCOLDRV7 wsel3 dq1 wwlen wlen wwl7 wwlb7 vvssb7 rbl7 vdd_coldrv 0 kensel_coldrv
 
-XREPLICA wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rden preb rblr rdone vdd_replica 0 kensel_replica
+XREPLICA wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd_replica preb rblr rdone vdd_replica 0 kensel_replica
 
 * sense loads: the read muxes with their tristates off; RDONE: the RLAT gate and wire
-XMUX0 so0 so1 so2 so3 0 0 0 0 0 q0 vdd_next 0 kensel_readmux
-XMUX1 so4 so5 so6 so7 0 0 0 0 0 q1 vdd_next 0 kensel_readmux
+XMUX0 so0 so1 so2 so3 0 0 0 0 0 vdd_next q0 vdd_next 0 kensel_readmux
+XMUX1 so4 so5 so6 so7 0 0 0 0 0 vdd_next q1 vdd_next 0 kensel_readmux
 CRDONE rdone 0 12f
 
 * row wire from the decoder, as in the macro, and columns 8 to 15

@@ -7,15 +7,15 @@ VNEXT vdd vdd_next 0
 VQLOAD vdd vload 0
 
 XCTRL clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 aq2 aq3 aq4 aq5 dq0 dq1 dq2 dq3 cs0 cs1 cs2 cs3
-+ wsel0 wsel1 wsel2 wsel3 wlen wwlen preb rlat rden rdone vdd_ctrl 0 kensel_ctrl
++ wsel0 wsel1 wsel2 wsel3 wlen wwlen preb rlat rlatb rden rdone vdd_ctrl 0 kensel_ctrl
 
 * read muxes, with the Q loads
-XMUX0 so0 so1 so2 so3 cs0 cs1 cs2 cs3 rlat q0 vdd_mux 0 kensel_readmux
-XMUX1 so4 so5 so6 so7 cs0 cs1 cs2 cs3 rlat q1 vdd_mux 0 kensel_readmux
-XMUX2 so8 so9 so10 so11 cs0 cs1 cs2 cs3 rlat q2 vdd_mux 0 kensel_readmux
-XMUX3 so12 so13 so14 so15 cs0 cs1 cs2 cs3 rlat q3 vdd_mux 0 kensel_readmux
+XMUX0 so0 so1 so2 so3 cs0 cs1 cs2 cs3 rlat rlatb q0 vdd_mux 0 kensel_readmux
+XMUX1 so4 so5 so6 so7 cs0 cs1 cs2 cs3 rlat rlatb q1 vdd_mux 0 kensel_readmux
+XMUX2 so8 so9 so10 so11 cs0 cs1 cs2 cs3 rlat rlatb q2 vdd_mux 0 kensel_readmux
+XMUX3 so12 so13 so14 so15 cs0 cs1 cs2 cs3 rlat rlatb q3 vdd_mux 0 kensel_readmux
 
-* next stages: row decoder, column drivers, precharge devices and the replica's RDEN gates
+* next stages: row decoder, column drivers, the columns' precharge devices
 XROWDEC aq2 aq3 aq4 aq5 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd_next 0 kensel_rowdec
 XCOLDRV0 wsel0 dq0 wwlen wlen wwl0 wwlb0 vvssb0 rbl0 vdd_next 0 kensel_coldrv
 XCOLDRV1 wsel1 dq0 wwlen wlen wwl1 wwlb1 vvssb1 rbl1 vdd_next 0 kensel_coldrv
@@ -33,23 +33,23 @@ XCOLDRV12 wsel0 dq3 wwlen wlen wwl12 wwlb12 vvssb12 rbl12 vdd_next 0 kensel_cold
 XCOLDRV13 wsel1 dq3 wwlen wlen wwl13 wwlb13 vvssb13 rbl13 vdd_next 0 kensel_coldrv
 XCOLDRV14 wsel2 dq3 wwlen wlen wwl14 wwlb14 vvssb14 rbl14 vdd_next 0 kensel_coldrv
 XCOLDRV15 wsel3 dq3 wwlen wlen wwl15 wwlb15 vvssb15 rbl15 vdd_next 0 kensel_coldrv
-XPRECHARGE0 preb rbl0 vdd_next vdd_next 0 kensel_precharge
-XPRECHARGE1 preb rbl1 vdd_next vdd_next 0 kensel_precharge
-XPRECHARGE2 preb rbl2 vdd_next vdd_next 0 kensel_precharge
-XPRECHARGE3 preb rbl3 vdd_next vdd_next 0 kensel_precharge
-XPRECHARGE4 preb rbl4 vdd_next vdd_next 0 kensel_precharge
-XPRECHARGE5 preb rbl5 vdd_next vdd_next 0 kensel_precharge
-XPRECHARGE6 preb rbl6 vdd_next vdd_next 0 kensel_precharge
-XPRECHARGE7 preb rbl7 vdd_next vdd_next 0 kensel_precharge
-XPRECHARGE8 preb rbl8 vdd_next vdd_next 0 kensel_precharge
-XPRECHARGE9 preb rbl9 vdd_next vdd_next 0 kensel_precharge
-XPRECHARGE10 preb rbl10 vdd_next vdd_next 0 kensel_precharge
-XPRECHARGE11 preb rbl11 vdd_next vdd_next 0 kensel_precharge
-XPRECHARGE12 preb rbl12 vdd_next vdd_next 0 kensel_precharge
-XPRECHARGE13 preb rbl13 vdd_next vdd_next 0 kensel_precharge
-XPRECHARGE14 preb rbl14 vdd_next vdd_next 0 kensel_precharge
-XPRECHARGE15 preb rbl15 vdd_next vdd_next 0 kensel_precharge
-XREPLICA 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rden preb rblr rdone_replica vdd_next 0 kensel_replica
+XMPRE0 rbl0 preb vdd_next vdd_next sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMPRE1 rbl1 preb vdd_next vdd_next sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMPRE2 rbl2 preb vdd_next vdd_next sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMPRE3 rbl3 preb vdd_next vdd_next sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMPRE4 rbl4 preb vdd_next vdd_next sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMPRE5 rbl5 preb vdd_next vdd_next sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMPRE6 rbl6 preb vdd_next vdd_next sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMPRE7 rbl7 preb vdd_next vdd_next sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMPRE8 rbl8 preb vdd_next vdd_next sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMPRE9 rbl9 preb vdd_next vdd_next sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMPRE10 rbl10 preb vdd_next vdd_next sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMPRE11 rbl11 preb vdd_next vdd_next sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMPRE12 rbl12 preb vdd_next vdd_next sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMPRE13 rbl13 preb vdd_next vdd_next sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMPRE14 rbl14 preb vdd_next vdd_next sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMPRE15 rbl15 preb vdd_next vdd_next sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XREPLICA 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd_next preb rblr rdone_replica vdd_next 0 kensel_replica
 
 * the array's side of the column drivers and the row decoder: drawn wire and cell gates,
 * from the extracted column (WWL 13.3 fF, WWLB 14.6 fF, RBL 12.6 fF, a WL 1.5 fF a column)
@@ -140,6 +140,7 @@ CWLEN wlen 0 20f
 CWWLEN wwlen 0 15f
 CPREB preb 0 15f
 CRLAT rlat 0 10f
+CRLATB rlatb 0 10f
 CRDEN rden 0 10f
 CRDONE rdone 0 10f
 CWSEL0 wsel0 0 15f

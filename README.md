@@ -63,7 +63,7 @@ Inputs must be stable from 1.0 ns before to 0.1 ns after each rising edge of `CL
 
 ## Model
 
-`model/kensel_macro.sv` has the macro's ports and no supply pins. A rising edge of `CLK` with `CE` high samples the inputs; a write stores `D`, and a read holds the old `Q` for `OUTPUT_HOLD_NS`, drives it unknown, and shows the stored word from `ACCESS_NS` after the edge. The model checks setup and hold in its own code, since Icarus skips `specify` blocks, and an input that moves inside the window, or is unknown in a cycle that may be enabled, makes the word or `Q` unknown. It counts read, write and idle cycles, and its task `report` prints their energy and the leakage since time 0.
+`model/kensel_macro.sv` has the macro's ports and no supply pins. A rising edge of `CLK` with `CE` high samples the inputs; a write stores `D`, and a read holds the old `Q` for `OUTPUT_HOLD_NS`, drives it unknown, and shows the stored word from `ACCESS_NS` after the edge. The model checks setup and hold in its own code, since Icarus skips `specify` blocks, and an input that moves inside the window, or is unknown in a cycle that may be enabled, makes the word or `Q` unknown. A change of `CLK` that may be a rising edge (0 to X or Z, or X or Z to 1) makes `Q` and every word that may be written unknown when `CE` may be high, and is not counted as a cycle; a fall through X or Z is no edge. It counts read, write and idle cycles, and its task `report` prints their energy and the leakage since time 0.
 
 | Parameter | Meaning | tt | ss |
 |---|---|---|---|

@@ -37,7 +37,7 @@ The views are the transistor netlist (`spice/kensel_macro.spice`), the drawn bit
 | Read access, clock edge to `Q` | tACC | | 3.07 | 4.50 | ns | extracted, run F |
 | `Q` holds its old word after the edge | tOH | 1.0 | 2.66 | 3.94 | ns | model (the latch opening), run F; the minimum is a budget, see below |
 
-`Q` changes only in a read, once, between tOH and tACC. Inputs that move inside the setup and hold window, or that are unknown in a cycle that may be enabled, make the addressed word (every word, for an unknown address in a write) or `Q` unknown in the model.
+`Q` changes only in a read, once, between tOH and tACC. Inputs that move inside the setup and hold window, or that are unknown in a cycle that may be enabled, make the addressed word (every word, for an unknown address in a write) or `Q` unknown in the model. A change of `CLK` that may be a rising edge (0 to X or Z, or X or Z to 1) makes `Q` and every word that may be written unknown in the model when `CE` may be high, and is not counted as a cycle; a fall through X or Z is no edge.
 
 The minimum of tOH is not measured: the model bench runs at tt and ss only. The fastest complete read seen is 2.07 ns, at ff, 1.98 V and -40 C (crossing run X1), and at tt the latch opens 0.4 ns before `Q` settles, so 1.0 ns is kept as the budget, and the self-test controller's flow is timed against it.
 
@@ -100,7 +100,7 @@ The transistor `power` bench reads cells that all hold 0, so every bit line disc
 
 ## Self-test controller
 
-`kensel_bist` runs March C- (up w0; up r0 w1; up r1 w0; down r0 w1; down r1 w0; up r0) over the 64 words with the backgrounds 0000, 0101 and 0011, so coupling between the bits of a word is covered. It drives `CE`, `WE`, `A` and `D` from flip-flops, compares `Q` at the edge after each read, and reports the first failing address and bit.
+`kensel_bist` runs March C- (up w0; up r0 w1; up r1 w0; down r0 w1; down r1 w0; up r0) over the 64 words with the backgrounds 0000, 0101 and 0011, so every two bits of a word take all four states. It drives `CE`, `WE`, `A` and `D` from flip-flops, compares `Q` at the edge after each read, and reports the first failing address and bit.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -114,6 +114,28 @@ The transistor `power` bench reads cells that all hold 0, so every bit line disc
 | `q[3:0]` | in | from the macro's `Q` |
 
 A run takes 1,920 cycles (38.4 us at 50 MHz). On sky130hd the routed controller has 297 cells with taps on 5,956 um2 of core; its output delays hold the macro's 1.0 ns setup and 0.1 ns hold, and `q` arrives 6.0 ns after the edge at the latest.
+
+March C- with these backgrounds finds the fault classes marked yes below. The last column gives the faults that the `bist` bench plants in the model's storage, one run each.
+
+| Fault class | Found | Reason | In the `bist` bench |
+|---|---|---|---|
+| Stuck-at 0 or 1 | yes | every cell is read holding 0 and holding 1 | word 37 bit 2 at 0, word 10 bit 1 at 1 |
+| Transition, rising or falling | yes | every cell is written from 0 to 1 and from 1 to 0, and read before its next write | rising only: word 50 bit 3 cannot rise |
+| Address decoder: one address reaching two words, or two addresses one word | yes | each element reads what the element before wrote, in both address orders, so a write that lands in a second word is read back wrong | a write of word 33 also writes word 17 |
+| Address decoder: a row whose word line never rises | no, unless it holds the first word of an element | the row's replica cell never trips `RDONE`, so `Q` holds the last word read, which every read of an element expects too | not planted |
+| Inversion coupling between words | yes, unlinked | the aggressor rises and falls in both address orders, with the victim read before and after | a rise of word 20 bit 0 inverts word 5 bit 0 |
+| Idempotent coupling between words | yes, unlinked | as for inversion coupling | a rise of word 40 bit 3 sets word 12 bit 3, which only down(r0,w1) finds |
+| State coupling between words | yes | every two words are read while they hold equal and opposite values | not planted |
+| State coupling between the bits of a word | yes | the backgrounds and their inverses give every two bits all four states | not planted |
+| Inversion or idempotent coupling between the bits of a word | partly | aggressor and victim are written in the same cycle, so the write can overwrite the victim's upset, and no element writes one bit alone | not planted |
+| Incorrect read, or a read that flips the cell and returns the wrong value | yes | each read compares the whole word | not planted |
+| Deceptive read destructive (the read returns the right value and flips the cell) | no | no word is read twice without a write between, so the flip is written over | not planted |
+| Data retention | no | there is no pause: a cell is read again at most 253 cycles (5.1 us) after its write | not planted |
+| Neighbourhood pattern sensitive | some | every word gets the same background, and bit b of word position p sits in column 4b + p, so most physical neighbours of a cell hold its own value and most neighbourhood patterns never occur | not planted |
+| Stuck-open in a word's read path, with `Q` left at the last word read | no | consecutive reads in an element expect the same word, so the stale `Q` matches | not planted |
+| Read timing (a slow replica, a late sense output) | no | `Q` is compared one cycle after the macro samples the read, so a read that is late but done within 20 ns passes | not planted; the `fault_model` patch (a replica load ten times too large) is caught by `model_read_access` |
+
+Of the configuration's planted faults, only `fault_logic` reaches the self-test: it runs down(r0,w1) upwards and the last up(r0) downwards, and the bench must then miss the idempotent coupling fault and report failures. `fault_cell` (a cell with pull-ups four times too strong) is caught by `write_margin_fs_cold`, and `fault_model` by `model_read_access`; neither is an array fault for March C-. No falling transition, falling aggressor, state coupling, coupling inside a word or read fault is planted.
 
 ## Plots
 
