@@ -14,7 +14,6 @@ import waves  # noqa: E402
 from waves import WaveError  # noqa: E402
 
 NS = 1e-9
-SETTLED_SHARE = 0.1
 GROUPS = 4
 DECODED = [f"xrowdec.pl{i}" for i in range(GROUPS)] + [f"xrowdec.phsupply{i}" for i in range(GROUPS)]
 ENABLES = [f"xrowdec.plenb{i}" for i in range(GROUPS)]
@@ -31,7 +30,7 @@ def analysis(stop_ns):
 def decode_leads(table, cycles, vdd):
     """Per read or write: the first fall of a PLENB through 90% of VDD less the last settling of the
     predecode lines and group supplies within 10% of VDD, both in the high phase."""
-    band = SETTLED_SHARE * vdd
+    band = post_macro.SETTLED_SHARE * vdd
     leads = []
     for n, cycle in enumerate(cycles):
         if not cycle.enable:

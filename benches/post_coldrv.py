@@ -6,8 +6,7 @@ entry into the band of 10% of VDD before the write line falls again.
 """
 
 import waves
-from post_macro import SETTLED_SHARE, settled_since
-from waves import WaveError
+from post_macro import write_line_lead
 
 NS = 1e-9
 PERIOD_NS = 20.0
@@ -18,17 +17,9 @@ SAMPLE_BEFORE_NS = 0.5
 
 
 def lead(table, edge, one, vdd):
-    end = edge + PERIOD_NS * NS
     line = "v(wwl)" if one else "v(wwlb)"
-    level = SETTLED_SHARE * vdd
-    rises = waves.crossings(table.time, table[line], level, edge, end, 1)
-    if not rises:
-        raise WaveError(f"cycle at {edge / NS:.0f} ns: {line} does not rise")
-    falls = waves.crossings(table.time, table[line], level, rises[0], end, -1)
-    if not falls:
-        raise WaveError(f"cycle at {edge / NS:.0f} ns: {line} does not fall within the cycle")
-    settled = settled_since(table.time, table[VVSS], vdd if one else 0.0, level, edge, falls[0])
-    return rises[0] - settled
+    return write_line_lead(table, line, VVSS, one, edge, edge + PERIOD_NS * NS, vdd,
+                           f"cycle at {edge / NS:.0f} ns")
 
 
 def compute():

@@ -53,6 +53,20 @@ def settled_since(time, values, target, band, start, stop):
     return entry[0] if entry else stop
 
 
+def write_line_lead(table, line, vvss, one, start, end, vdd, where):
+    """The rise of a write line through 10% less the settling of its VVSS, which must hold
+    until the line falls again."""
+    level = SETTLED_SHARE * vdd
+    rises = waves.crossings(table.time, table[line], level, start, end, 1)
+    if not rises:
+        raise WaveError(f"{where}: {line} does not rise")
+    falls = waves.crossings(table.time, table[line], level, rises[0], end, -1)
+    if not falls:
+        raise WaveError(f"{where}: {line} does not fall within the cycle")
+    settled = settled_since(table.time, table[vvss], vdd if one else 0.0, level, start, falls[0])
+    return rises[0] - settled
+
+
 def vvss_lead(table, cycles, vdd):
     """Least time from VVSS settled within 10% to the rise of WWL or WWLB, same column.
 
@@ -69,16 +83,8 @@ def vvss_lead(table, cycles, vdd):
             column = stimulus.cell_column(cycle.address, bit)
             one = (cycle.data >> bit) & 1
             line = f"v(xmacro.wwl{column})" if one else f"v(xmacro.wwlb{column})"
-            level = SETTLED_SHARE * vdd
-            rises = waves.crossings(table.time, table[line], level, edge, end, 1)
-            if not rises:
-                raise WaveError(f"cycle {n}: {line} does not rise")
-            falls = waves.crossings(table.time, table[line], level, rises[0], end, -1)
-            if not falls:
-                raise WaveError(f"cycle {n}: {line} does not fall within the cycle")
-            vvss = table[f"v(xmacro.xcol{column}.vvss)"]
-            settled = settled_since(table.time, vvss, vdd if one else 0.0, level, edge, falls[0])
-            leads.append(rises[0] - settled)
+            leads.append(write_line_lead(table, line, f"v(xmacro.xcol{column}.vvss)", one,
+                                         edge, end, vdd, f"cycle {n}"))
     if not leads:
         raise WaveError("the pattern has no write")
     return min(leads)

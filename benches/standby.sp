@@ -13,9 +13,9 @@ VLOAD vload 0 {vdd}
 * The macro bench's tolerances. Gear, because the trapezoidal rule rang by tens of uA in
 * the idle supply current at these steps.
 .options klu bypass=1 method=gear reltol=2e-3 vntol=1e-5 abstol=1e-11 trtol=20
-* A 20 ns maximum step, not the 1 ns step, lets the long stop run in long steps and keeps
-* five points or more in each 100 ns window.
-.tran 1n 10640.0n 0 20n
+* A maximum step of one 100 ns window, in place of the 1 ns step, lets the stops run in
+* long steps.
+.tran 1n 10640.0n 0 100n
 
 .control
 save i(vdd) v(clk)

@@ -23,9 +23,9 @@ set memory [get_ports {ce we address[*] data[*]}]
 set_input_delay {*}$outside -max [expr {0.2 * $period}] $control
 set_input_delay {*}$outside -min 0.0 $control
 
-# the macro's slow read access and its hold of the old word
+# the macro's slow read access, and its output hold at ff, 1.98 V, -40 C
 set_input_delay {*}$outside -max 6.0 [get_ports {q[*]}]
-set_input_delay {*}$outside -min 1.0 [get_ports {q[*]}]
+set_input_delay {*}$outside -min 1.6 [get_ports {q[*]}]
 
 # the macro's setup 1.0 ns and hold 0.1 ns at its pins
 set_output_delay {*}$outside -max 1.0 $memory

@@ -414,6 +414,19 @@ def foot(d):
     return min(sn.bar_y, vn.bar_y) - 0.4
 
 
+def place_rows(d, cell, marks, name):
+    """The cell in every row, mirrored in pairs, with each mark labelled name(row, mark)."""
+    for row in range(ROWS):
+        mirrored = row % 2 == 1
+        trans = db.DCplxTrans(1, 0, mirrored, db.DVector(0, (row + mirrored) * CELL_H))
+        d.cell.insert(db.DCellInstArray(cell.cell_index(), trans))
+        for mark, (x, y, layer) in marks.items():
+            p = trans * db.DPoint(x, y)
+            d.label(layer, name(row, mark), p.x, p.y)
+        wl = trans * db.DPoint(0.3, sum(WL_RAIL) / 2)
+        d.label(MET3, f"WL{row}", wl.x, wl.y)
+
+
 def column(layout, name="kensel_column"):
     """The column as cell name of layout: 16 cells, the foot, the end taps and the port labels.
 
@@ -422,17 +435,7 @@ def column(layout, name="kensel_column"):
     top = layout.create_cell(name)
     cell, marks = bitcell(layout)
     d = Drawing(layout, top)
-    for row in range(ROWS):
-        if row % 2:
-            trans = db.DCplxTrans(1, 0, True, db.DVector(0, (row + 1) * CELL_H))
-        else:
-            trans = db.DCplxTrans(1, 0, False, db.DVector(0, row * CELL_H))
-        top.insert(db.DCellInstArray(cell.cell_index(), trans))
-        for mark, (x, y, layer) in marks.items():
-            p = trans * db.DPoint(x, y)
-            d.label(layer, f"XCELL{row}/{mark}", p.x, p.y)
-        wl = trans * db.DPoint(0.3, sum(WL_RAIL) / 2)
-        d.label(MET3, f"WL{row}", wl.x, wl.y)
+    place_rows(d, cell, marks, lambda row, mark: f"XCELL{row}/{mark}")
     height = ROWS * CELL_H
     base = foot(d)
     top_edge = end_taps(d, height, 1)

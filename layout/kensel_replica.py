@@ -8,8 +8,8 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from kensel_column import (  # noqa: E402
-    CELL_H, CUT, LI, MET2, MET3, PORT_LINES, ROWS, TRACK_W, TRACKS, WL_RAIL,
-    Drawing, Row, bitcell, end_taps, foot, rail)
+    CELL_H, CUT, LI, MET2, PORT_LINES, ROWS, TRACK_W, TRACKS,
+    Drawing, Row, bitcell, end_taps, foot, place_rows, rail)
 
 # extra RBL load, as XMLOAD in spice/kensel_replica.spice
 LOAD_W, LOAD_L, LOAD_NF = 3.5, 1.0, 2
@@ -34,15 +34,7 @@ def main():
     top = layout.create_cell("kensel_replica")
     cell, marks = replica_cell(layout)
     d = Drawing(layout, top)
-    for row in range(ROWS):
-        mirrored = row % 2 == 1
-        trans = db.DCplxTrans(1, 0, mirrored, db.DVector(0, (row + mirrored) * CELL_H))
-        top.insert(db.DCellInstArray(cell.cell_index(), trans))
-        for mark, (x, y, layer) in marks.items():
-            p = trans * db.DPoint(x, y)
-            d.label(layer, f"{mark}{row}", p.x, p.y)
-        wl = trans * db.DPoint(0.3, sum(WL_RAIL) / 2)
-        d.label(MET3, f"WL{row}", wl.x, wl.y)
+    place_rows(d, cell, marks, lambda row, mark: f"{mark}{row}")
     height = ROWS * CELL_H
     base = foot(d)
     top_edge = end_taps(d, height, 1)

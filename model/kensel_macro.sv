@@ -102,9 +102,8 @@ module kensel_macro #(
         if (may_match(cycle_a, word))
           memory[word] = !cycle_clock ? 4'bx
                        : certain && cycle_we === 1'b1 ? cycle_d : merge(memory[word], cycle_d);
-    if (cycle_we !== 1'b1 || !cycle_clock) begin
+    if (cycle_we !== 1'b1 || !cycle_clock)
       schedule_read(certain && cycle_we === 1'b0 ? memory[cycle_a] : 4'bx);
-    end
   endtask
 
   // setup: an input that moved less than SETUP_NS before the edge is unknown

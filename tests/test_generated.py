@@ -130,7 +130,8 @@ class PatternTest(unittest.TestCase):
         _, _, stop, _, maximum = tran[0]
         self.assertEqual(stop, f"{stimulus.stop_ns(stimulus.standby_pattern()):.1f}n")
         window_ns = (stimulus.STANDBY_STOP - stimulus.STANDBY_SETTLE) * stimulus.PERIOD_NS
-        self.assertLessEqual(5 * float(maximum.rstrip("n")), window_ns)
+        self.assertLessEqual(float(maximum.rstrip("n")), window_ns)
+
 
 class ScaleWiringTest(unittest.TestCase):
     def test_capacitors_are_scaled_and_devices_kept(self):

@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import decode  # noqa: E402
 import post_access  # noqa: E402
+import post_coldrv  # noqa: E402
 import post_droop  # noqa: E402
 import post_macro  # noqa: E402
 import post_power  # noqa: E402
@@ -328,6 +329,37 @@ class DecodeTest(unittest.TestCase):
             self.assertNotIn(" = ", result.stdout)
 
 
+class ColdrvTest(unittest.TestCase):
+    def table(self, leads_ns):
+        """Each write of post_coldrv.WRITES: VVSS settles 0.9 ns into the cycle and returns
+        after the write line, which rises lead after 1.0 ns and falls at 10 ns."""
+        vvss, wwl, wwlb = [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)]
+        for (start, one), lead in zip(post_coldrv.WRITES, leads_ns):
+            vvss += [(start + 0.9, VDD * one), (start + 11.5, 0.0)]
+            line = wwl if one else wwlb
+            line += [(start + 1.0 + lead, VDD), (start + 10.0, 0.0)]
+        stop = post_coldrv.WRITES[-1][0] + 20.0
+        return table(stop, {post_coldrv.VVSS: vvss, "v(wwl)": wwl, "v(wwlb)": wwlb})
+
+    def leads(self, leads_ns):
+        waves_table = self.table(leads_ns)
+        return [post_coldrv.lead(waves_table, start * NS, one, VDD) / NS for start, one in post_coldrv.WRITES]
+
+    def test_lead_of_each_write_in_either_order(self):
+        # VVSS enters its band 0.09 ns into its step and a line passes 10% 0.01 ns into its
+        # rise; in the write 0, VVSS stays low and counts as settled from the cycle's start
+        self.assertEqual([round(x, 2) for x in self.leads((0.5, 1.0, 1.5))], [0.52, 2.01, 1.52])
+        self.assertEqual([round(x, 2) for x in self.leads((1.5, 0.5, 1.0))], [1.52, 1.51, 1.02])
+
+    def test_a_late_vvss_gives_a_negative_lead(self):
+        self.assertLess(min(self.leads((-0.5, 1.0, 1.0))), -0.3)
+
+    def test_a_write_line_that_never_rises_fails(self):
+        waves_table = self.table((1.0, 1.0))
+        with self.assertRaises(WaveError):
+            post_coldrv.lead(waves_table, post_coldrv.WRITES[2][0] * NS, 1, VDD)
+
+
 class DroopTest(unittest.TestCase):
     def run_post(self, dips_mv, dip_at_ns=4.0):
         cycles = stimulus.droop_pattern()
@@ -372,7 +404,8 @@ class StandbyTest(unittest.TestCase):
     @staticmethod
     def sparse_table(stop, signals):
         """As table(), on the corners only, since the long stop is 10 us."""
-        shapes = {name: steps(sorted(p for p in points if p[0] < stop), stop) for name, points in signals.items()}
+        shapes = {name: steps(sorted(p for p in points if p[0] < stop), stop)
+                  for name, points in signals.items()}
         grid = sorted({t for times, _ in shapes.values() for t in times})
         columns = [[waves.value_at(times, values, t) for t in grid] for times, values in shapes.values()]
         return Waves(["time", *shapes], [grid, *columns])
@@ -504,7 +537,7 @@ class MissingInputTest(unittest.TestCase):
     def test_every_post_fails_without_its_table(self):
         with tempfile.TemporaryDirectory() as folder:
             environment = dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_VDD="1.8")
-            for name in ("macro", "access", "droop", "snm", "wm", "standby", "power"):
+            for name in ("macro", "access", "droop", "snm", "wm", "standby", "power", "coldrv"):
                 result = subprocess.run([sys.executable, str(ROOT / "benches" / f"post_{name}.py")],
                                         env=environment, capture_output=True, text=True)
                 self.assertNotEqual(result.returncode, 0, name)

@@ -1,8 +1,8 @@
 `timescale 1ns/1ps
 
 // The macro model alone: read and write timing, setup and hold violations, unknown
-// inputs, an unknown clock and the energy count. Each cycle is 20 ns, with the inputs set 5 ns before the
-// edge unless a case moves them. Prints "result failures=N" at the end.
+// inputs, an unknown clock and the energy count. Each cycle is 20 ns, with the inputs set
+// 5 ns before the edge unless a case moves them. Prints "result failures=N" at the end.
 module timing_tb;
 
   logic       CLK = 1'b0;

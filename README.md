@@ -2,7 +2,7 @@
 
 Kensel is a 256-bit synchronous SRAM macro for SKY130: 64 words of 4 bits in a 16 by 16 array of cross-point 8T cells, running at 50 MHz from 1.8 V, meant as the scratchpad beside a microcontroller's CPU. The four bits of a word sit four columns apart, so an upset of up to four adjacent cells hits each word at most once and stays correctable. The cross-point cell makes that interleaving possible: its write word lines run along the columns, so the cells of the selected row that are not written only see a read.
 
-Every transistor is an `nfet_01v8` or a `pfet_01v8` in hand-written SPICE, with junction areas. The bit column is drawn with a `klayout.db` script, passes DRC and LVS, and every macro bench simulates sixteen extracted columns; the rest of the macro is schematic, with estimated wire loads.
+Every transistor is an `nfet_01v8` or a `pfet_01v8` in hand-written SPICE, with junction areas. The bit column, the replica column and the column driver are drawn with `klayout.db` scripts and pass DRC and LVS, and every macro bench simulates sixteen extracted columns, the extracted replica and sixteen extracted drivers, 2,743 of the macro's 3,403 devices. The row decoder, the read muxes and the control are still schematic, with estimated wire loads.
 
 For chip simulation there is an event-driven SystemVerilog model, `model/kensel_macro.sv`, whose read access and energies come from block runs at the same corner, and a March C- self-test controller, `rtl/kensel_bist.sv`, that runs on the model in Icarus and goes through the stock OpenROAD flow on sky130hd. The datasheet is `doc/datasheet.md`.
 
@@ -15,15 +15,16 @@ For chip simulation there is an event-driven SystemVerilog model, `model/kensel_
  | kensel_ctrl |--------------->| kensel_rowdec |----------------------------+
  |             |                +---------------+                            |
  | input flops |  WSEL[3:0] DQ[3:0] WWLEN WLEN                               v
- | clock, delay|---------------> 16 x kensel_coldrv ---> 16 x kensel_column (drawn)
- | chain, write|                 WWL WWLB VVSSB RBL       16 kensel_bitcell
- | window      |  PREB                                    kensel_precharge
+ | clock, delay|---------------> 16 x kensel_coldrv ---> 16 x kensel_column
+ | chain, write|                 (drawn)                 (drawn)
+ | window      |                 WWL WWLB VVSSB RBL       16 kensel_bitcell
+ |             |  PREB                                    kensel_precharge
  |             |----------------------------------------> kensel_vvss_driver
  |             |                                          kensel_sense
- |             |  RDEN                                                       |
+ |             |  PREB                                                       |
  |             |----------------------------------------> kensel_replica <---+
- |             |<------------------------------------------- RDONE
- |             |  CS[3:0] RLAT
+ |             |<------------------------------------------- RDONE  (drawn)
+ |             |  CS[3:0] RLAT RLATB
  |             |----------------> 4 x kensel_readmux <--------- SO[15:0]
  +-------------+                        |
                                         v
@@ -34,14 +35,14 @@ For chip simulation there is an event-driven SystemVerilog model, `model/kensel_
 |---|---|---|---|
 | Cell | `kensel_bitcell` | 8 | cross-point 8T cell |
 | Column | `kensel_column` | 134 | 16 cells, RBL precharge with half keeper, VVSS driver, sense stage; drawn |
-| Replica column | `kensel_replica` | 71 | 16 cells that discharge RBL in reads, with the column's precharge, sense and VVSS driver and 30 fF of extra RBL load; gives `RDONE` |
+| Replica column | `kensel_replica` | 135 | 16 data cells with `Q` strapped to `VSS`, so that each discharges RBL under its WL, with the column's precharge, sense and VVSS driver and an extra RBL load; gives `RDONE`; drawn |
 | Row decoder | `kensel_rowdec` | 112 | NOR2 and NAND2 predecoders, a NAND2 with WLEN for each low line, a NOR2 row driver on a group supply |
-| Column driver | `kensel_coldrv` | 29 | data-aware WWL, WWLB and VVSSB, RBL write pull-down |
-| Read mux | `kensel_readmux` | 50 | 4:1 mux of the sense outputs, output latch, Q driver |
-| Control | `kensel_ctrl` | 398 | input flip-flops, clock buffer, delay chain, write window, WLEN, WWLEN, RLAT and PREB |
-| Top | `kensel_macro` | 3,389 | all of the above with the control and decoder wire loads |
+| Column driver | `kensel_coldrv` | 29 | data-aware WWL, WWLB and VVSSB, RBL write pull-down; drawn |
+| Read mux | `kensel_readmux` | 36 | 4:1 mux of the sense outputs on the column select, output latch on `RLAT`, Q driver |
+| Control | `kensel_ctrl` | 404 | input flip-flops, clock buffer, delay chain, write window, WLEN, WWLEN, RLAT and PREB |
+| Top | `kensel_macro` | 3,403 | all of the above with the control and decoder wire loads |
 
-A cycle runs as follows. The rising edge samples the inputs and turns the precharge off. Four delay stages later the write window opens (`WEN`), once the registered address, data and column selects have settled, and the written column's `WSEL` drives its `VVSS`. Two stages later `WLEN` and the selected `WL` rise, and after two long-channel stages `WWLEN` raises the written column's `WWL` or `WWLB`. In a read, the replica column's cell on the selected row discharges its heavier `RBL`, and its sense output `RDONE` opens the output latch (`RLAT = WLEN AND RDEN AND RDONE`) once every data sense stage has resolved, so `Q` moves once. The falling edge ends `WLEN`, `WWLEN` and `RLAT`; the write window closes a chain later, after the write lines are down, and the precharge restores every `RBL` in the low phase.
+A cycle runs as follows. The rising edge samples the inputs and turns the precharge off. In a write, four delay stages later the write window opens (`WEN`), once the registered address, data and column selects have settled, and the written column's `WSEL` drives its `VVSS`. Two stages later `WLEN` and the selected `WL` rise, and after two long-channel stages `WWLEN` raises the written column's `WWL` or `WWLB`. A read needs no settled `VVSS`, so its `WLEN` comes from a read tap of its own, a slower fourth stage placed so that it trails the row decoder's inputs (`WLEN = CLK AND (RDEN AND READ_TAP OR WRITE AND WLEN_TAP)`). The replica column's cell on the selected row then discharges its heavier `RBL`, and its sense output `RDONE` opens the output latch (`RLAT = WLEN AND RDEN AND RDONE`) once every data sense stage has resolved, so `Q` moves once. The read mux already follows the column select, so `RLAT` reaches `Q` through the latch gate and the `Q` driver alone. The falling edge ends `WLEN`, `WWLEN` and `RLAT`; the write window closes a chain later, after the write lines are down, and the precharge restores every `RBL` in the low phase.
 
 ## Layout
 

@@ -127,3 +127,21 @@ Fix: the replayed waveforms keep only the points needed to follow them within 10
 The model's leakage was first the mean supply current of each block over the last 9 ns of the chain runs, with the clock stopped. Two runs at tt gave 0.012 and 0.054 uW, and the columns' figure came out negative: under the trapezoidal rule with device bypass, each supply current rang by several uA around a leakage of a few nA.
 
 Fix: separate leakage runs of the same blocks, every input held at its stopped-clock level, with Gear integration. The currents then settle to within a few pA, at 0.0067 uW in all at tt. The control block's part depends on the states its flip-flops take at the operating point (0.94 nA at one solution, 3.9 nA at another), so the model's leakage is an estimate; the `standby` bench, which stops the clock of the whole macro after real cycles, gives the binding figure (0.014 uA at tt).
+
+## A read tap of plain stages raced the row decoder at fast and cold
+
+A read's `WLEN` first came from a fourth chain stage of its own, a copy of the write window's stage. At ss it brought the read access from 4.50 to 3.60 ns, but the `decode` bench gave a lead of 0.0997 ns at ff, 1.98 V, -40 C against the 0.1 ns row, on the steps 3 to 4, 15 to 0 and 0 to 5 and on the read after a write, where both the low and the high predecode move. The delay stages at l=0.45 speed up more towards fast and cold than the flip-flop and three decoder gates do. A long-channel stage at l=0.9 gave 0.235 ns there, but cost 0.2 ns of access at ss.
+
+Fix: the read tap stage is drawn at l=0.65, which gives 0.157 ns at ff, -40 C and 0.433 ns at ss. The read access is 3.81 ns at ss with the replica and the drivers extracted.
+
+## The decode bench lost its precharge loads with the replica drawn
+
+The control deck of the model chain loaded `PREB` with sixteen `kensel_precharge` instances, a subcircuit that the column's and the replica's schematics include. Once both were extracted, nothing in the netlist defined it, and ngspice stopped on an unknown subcircuit.
+
+Fix: the deck loads `PREB` with the precharge pfet itself, sixteen times, at the column's size.
+
+## The column driver tile's first DRC runs
+
+The first tile put a metal 1 contact on every diffusion contact at a 0.34 um pitch, which left 0.17 um between contacts against 0.19 um. The RBL pull-down's gate contact then sat 0.11 um from its own local interconnect strips (0.17 um needed), and the `WLEN` stub of metal 2 between its two vias was narrower than their pads, which left a 0.105 um notch in one net.
+
+Fix: a metal 1 contact on every other diffusion contact, the gate contact moved 0.1 um, and the stub drawn as wide as the upper via's pad.
