@@ -49,7 +49,7 @@ plots:
 
 macro: generated layout
 	@echo "== the macro bench at tt: the acceptance pattern on the transistor netlist with the"
-	@echo "   drawn blocks extracted, one ngspice run of about 20 minutes that prints nothing"
+	@echo "   drawn blocks extracted, one ngspice run of about 25 minutes that prints nothing"
 	@echo "   until it ends; its log is build/macro/spec/macro/tt/run.log"
 	$(SIGNOFF) sim signoff/kensel.toml macro --corner tt --out build/macro
 

@@ -6,7 +6,8 @@ specification and the plan. The first review found ten faults (rows 1 to 10) and
 second three more (rows 11 to 13). The first cut was then reviewed in its waveforms
 (rows 14 to 18), and the replica change that came of it was reviewed before it was built
 (rows 19 to 24). Rows 25 and 26 are that review's cases for the model and the self-test,
-which came with those parts. Each row gives the failing case, its severity, what was done, and the
+which came with those parts, and rows 27 to 32 are the review of the plan for the drawn
+macro, before its read path was cut and its first blocks were drawn. Each row gives the failing case, its severity, what was done, and the
 bench or run that covers it. Figures named here come from the runs listed in the results
 table of the README.
 
@@ -293,3 +294,72 @@ self-test controller.
      - ``bist`` bench: a clean March C- on a good array, every forced array fault
        reported, inputs moved 0.05 ns after and 0.5 ns before an edge make the word
        unknown, and the reset test sees no unknown output (run F).
+
+Cases for the drawn macro
+-------------------------
+
+The plan to draw the macro block by block, and to cut the read path first, was reviewed
+before any of it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 27
+     - A read tap early enough to save 0.8 ns sits near chain stage 2, ahead of the write
+       window's own tap, while the old group's supply ``PHSUPPLY`` is three gates behind the
+       address flip-flop. Reading word 15 then word 16, ``PLENB0`` falls while
+       ``PHSUPPLY0`` is still high, so ``WL0`` rises with ``WL4``, which the checkerboard
+       cannot see.
+     - serious
+     - The cut is split three ways. The read tap is a fourth chain stage of its own at
+       l=0.65, placed by the measured lead, and the read mux's latch opens on ``RLAT`` and
+       ``RLATB`` with the mux already on the column select. The replica's load is kept, since
+       its margin at ff is 0.18 ns.
+     - ``decode`` bench, own row ``decode_lead`` at least 0.1 ns at the five corners (run G)
+       and 0.157 ns at ff, 1.98 V, -40 C (run P7); ``wl_glitch`` in ``macro`` and
+       ``wl_glitch_access`` in ``access``, whose reads step the row group every time (run G).
+   * - 28
+     - Trimming the acceptance pattern to the checkerboard and its inverse leaves only words
+       of 0000 and 1111, so crossed data bits in the drawn core read back right.
+     - serious
+     - The single-bit and mixed words stay in the pattern. CPU is found elsewhere, or the
+       README says which drawn blocks ``macro`` holds extracted.
+     - The pattern unit tests (swapped and shorted data bits, single-bit words);
+       ``macro`` at every corner (run G).
+   * - 29
+     - The replica's ``M8`` gate cannot be cut from ``QB`` in the drawn cell, and a cut in
+       the contact's drop would put ``MP1`` on the read flag, so a replica cell could flip
+       while the clock stops after a read. A 4-device replica schematic cannot match a drawn
+       8-device cell in LVS.
+     - serious
+     - The data cell unchanged with ``Q`` strapped to ``VSS``, all eight devices in the
+       schematic, and ``VVSSB`` tied high in the macro.
+     - LVS of ``kensel_replica`` (run G); ``standby`` at ff stops the clock for 10 us after
+       a read and measures the current at the end of the stop; ``power`` at tt (run G).
+   * - 30
+     - The CPU ledger has no room for a macro with every block extracted and five new
+       configurations.
+     - moderate
+     - ``make times`` keeps the ledger against 180 CPU-minutes; a ``macro`` cycle was timed
+       with the drivers extracted before more is drawn.
+     - ``make times`` (run G); the README's time and memory per corner.
+   * - 31
+     - A minimum output hold taken at the five sign-off corners is about 0.2 ns optimistic,
+       since the fastest corner of the range is ff, 1.98 V, -40 C.
+     - moderate
+     - ``access`` runs there, and its ``t_hold_ns`` sets the datasheet's minimum output hold
+       and the self-test flow's ``q`` minimum input delay.
+     - Own row ``output_hold`` at least 1.0 ns at ff, -40 C (run G).
+   * - 32
+     - The column's ``VSS`` track on metal 2 sits 0.14 um from ``RBL`` and ``VVSS``, too
+       close for a via to a strap above.
+     - minor
+     - ``VSS`` straps land at the column ends and in the tile rows. The driver tile carries
+       ``VSS`` through on the same track.
+     - DRC of ``kensel_coldrv_pair`` (run G); the drawn core's DRC once it is drawn.

@@ -46,7 +46,20 @@ A cycle runs as follows. The rising edge samples the inputs and turns the precha
 
 ## Layout
 
-`layout/kensel_column.py` draws the bit column with `klayout.db`: one cell of 5.00 by 1.60 um, placed 16 times and mirrored in pairs so that neighbours share their RBL and VVSS contacts, with X one uncontacted diffusion island, and the precharge, half keeper, sense stage and VVSS driver at the foot (`doc/kensel_column.png`). Each WL crosses the column on metal 3, and WWL, WWLB, RBL, VVSS, VDD and VSS run along it on metal 2, so columns abut into the array. Every port, VVSS and each cell's Q, QB and X are labelled, and the extracted netlist names a cell's nets `XCELLn_Q`, which the benches use. The extraction gives RBL 12.6 fF of wire, WWL 13.3 fF, WWLB 14.6 fF, VVSS 10.6 fF and each WL 1.5 fF across the column. The replica column is still a schematic, with an estimated 15 fF of RBL wire.
+`layout/kensel_column.py` draws the bit column with `klayout.db`: one cell of 5.00 by 1.60 um, placed 16 times and mirrored in pairs so that neighbours share their RBL and VVSS contacts, with X one uncontacted diffusion island, and the precharge, half keeper, sense stage and VVSS driver at the foot (`doc/kensel_column.png`). Each WL crosses the column on metal 3, and WWL, WWLB, RBL, VVSS, VDD and VSS run along it on metal 2, so columns abut into the array. Every port, VVSS and each cell's Q, QB and X are labelled, and the extracted netlist names a cell's nets `XCELLn_Q`, which the benches use. The extraction gives RBL 12.6 fF of wire, WWL 13.3 fF, WWLB 14.6 fF, VVSS 10.6 fF and each WL 1.5 fF across the column.
+
+`layout/kensel_replica.py` draws the replica column from the data cell unchanged, with each cell's `Q` strapped to its `VSS` edge on local interconnect, so that `QB` holds `M8` on, and with `WWL` and `WWLB` tied to `VSS` at the foot. Its foot is the column's, and its extra RBL load, an nfet of 3.5 by 1.0 um whose gate is RBL, sits under the foot. The macro ties its `VVSSB` high, so its `VVSS` stays low and it discharges RBL under every WL, in writes too. Its schematic holds all eight devices of every cell, so LVS matches it as drawn.
+
+`layout/kensel_coldrv.py` draws the column driver as a tile of 5.00 by 16.36 um that abuts the column's foot and continues `WWL`, `WWLB`, `RBL`, `VVSSB`, `VDD` and `VSS` on the column's metal 2 tracks, with `SO` passing through to the read mux. `WWLEN`, `WLEN` and `PREB` cross it on metal 3 from edge to edge, so sixteen tiles abut in a row, and `WSEL` and `D` enter on metal 2 at its bottom edge. It also writes `kensel_coldrv_pair`, the column with the tile abutted, which is checked as one block.
+
+| Drawn block | Devices drawn | Area | Configuration | Its own row, and what it judges on |
+|---|---|---|---|---|
+| `kensel_column` | 141 (134 in the schematic, with folded fingers) | 5.00 by 33.69 um, 168.45 um2 | `signoff/kensel_column.toml` | `column_droop`: 30 mismatch samples of the extracted column alone at ff |
+| `kensel_replica` | 143 (135) | 5.00 by 36.37 um, 181.83 um2 | `signoff/kensel_replica.toml` | `replica_trip`: `WL5` to `RDONE` on the extracted replica alone at tt, 0.60 to 0.90 ns |
+| `kensel_coldrv` | 36 (29) | 5.00 by 16.36 um, 81.78 um2 | `signoff/kensel_coldrv.toml` | `coldrv_vvss_lead`: `VVSS` settled before `WWL` or `WWLB` rises, on the extracted pair of driver and column at tt, ss and ff |
+| `kensel_coldrv_pair` | 177 (163) | 5.00 by 50.05 um, 250.23 um2 | `signoff/kensel_coldrv.toml` | checked for DRC and LVS as one block, and simulated by `coldrv` |
+
+Each configuration runs DRC in the KLayout and Magic decks, LVS and extraction on its blocks, and its row. The replica margin over a data column (`replica_margin`) is judged in `signoff/kensel.toml`, with both columns extracted.
 
 ## Ports and timing
 
@@ -68,10 +81,10 @@ Inputs must be stable from 1.0 ns before to 0.1 ns after each rising edge of `CL
 
 | Parameter | Meaning | tt | ss |
 |---|---|---|---|
-| `ACCESS_NS` | clock edge to valid `Q` in a read | 3.04 | 4.55 |
-| `OUTPUT_HOLD_NS` | `Q` holds its old word this long | 2.66 | 3.94 |
+| `ACCESS_NS` | clock edge to valid `Q` in a read | 2.53 | 3.79 |
+| `OUTPUT_HOLD_NS` | `Q` holds its old word this long | 2.38 | 3.55 |
 | `SETUP_NS`, `HOLD_NS` | input window around the edge | 1.0, 0.1 | 1.0, 0.1 |
-| `READ_PJ`, `WRITE_PJ`, `IDLE_PJ` | energy of a cycle above leakage | 3.42, 5.16, 1.35 | 2.83, 4.21, 1.09 |
+| `READ_PJ`, `WRITE_PJ`, `IDLE_PJ` | energy of a cycle above leakage | 3.56, 6.16, 1.43 | 2.90, 5.03, 1.16 |
 | `LEAKAGE_UW` | leakage power, an estimate (see the datasheet) | 0.007 | 0.013 |
 
 The `model` bench makes these numbers at each corner it runs. It times the read path in three block runs: `kensel_ctrl` with its next stages (clock to `WLEN`), the row decoder with half of the array, the replica and the read-mux loads (`WLEN` to `WL` to `RDONE`, checking that every data sense output has risen first), and `kensel_ctrl` again with the read muxes and the `Q` loads (`RDONE` through `RLAT`, the mux and the latch to `Q`). Each run replays the waveforms of the run before it as sources, and each block's energy comes from its own supply. The bench then runs the model in Icarus on alternating writes and reads, and the whole macro on five reads of a preset array, and prints the model's access, the transistors' access and `access_error_pct`.
@@ -91,7 +104,7 @@ The `model` bench makes these numbers at each corner it runs. It times the read 
 | `ce`, `we`, `address[5:0]`, `data[3:0]` | out | to the macro's `CE`, `WE`, `A` and `D` |
 | `q[3:0]` | in | from the macro's `Q` |
 
-The `bist` bench runs it on the model in Icarus through a 0.3 ns clock-to-output delay: a clean run on a good array, and one run for each array fault forced into the model's storage from the bench (a stuck-at 0 and a stuck-at 1 bit, a transition fault, an inversion and an idempotent coupling fault between two words, and a write that also reaches another word), each of which must be reported with its word and bit. It also moves inputs 0.05 ns after an edge and 0.5 ns before one, which must make the word unknown, and runs a reset test that fails on any unknown output. `flow/run.sh` takes the controller through the kit's stock OpenROAD flow on sky130hd at 50 MHz with the slow and fast corners and a 5% derate, times the routed design at `ss_100C_1v60` and `ff_n40C_1v95`, one corner at a time, and counts routing, layout DRC and antenna violations. Its output delays hold the macro's 1.0 ns setup and 0.1 ns hold at the pins, and `q` arrives 6.0 ns after the edge at the latest (the specification's read access at ss) and 1.0 ns at the earliest.
+The `bist` bench runs it on the model in Icarus through a 0.3 ns clock-to-output delay: a clean run on a good array, and one run for each array fault forced into the model's storage from the bench (a stuck-at 0 and a stuck-at 1 bit, a transition fault, an inversion and an idempotent coupling fault between two words, and a write that also reaches another word), each of which must be reported with its word and bit. It also moves inputs 0.05 ns after an edge and 0.5 ns before one, which must make the word unknown, and runs a reset test that fails on any unknown output. `flow/run.sh` takes the controller through the kit's stock OpenROAD flow on sky130hd at 50 MHz with the slow and fast corners and a 5% derate, times the routed design at `ss_100C_1v60` and `ff_n40C_1v95`, one corner at a time, and counts routing, layout DRC and antenna violations. Its output delays hold the macro's 1.0 ns setup and 0.1 ns hold at the pins, and `q` arrives 6.0 ns after the edge at the latest (the specification's read access at ss) and 1.6 ns at the earliest (the macro's output hold at ff, 1.98 V and -40 C).
 
 ## Results
 
@@ -152,24 +165,23 @@ Run F used 158 CPU-minutes in all, planted faults included (`make times`), and 3
 
 ## Using it
 
-`make` regenerates the netlist and stimulus, draws the column and runs the acceptance pattern on the whole macro at the typical corner, printing its figures. `make test` runs what CI runs: the unit tests of the bench scripts, `signoff run` on every configuration in `signoff/`, the time of each bench and the CPU-minutes of the whole run (`make times`), and the pending list. A fresh machine needs only `.ci/run`, which installs what is missing and calls `make test`. `make crossings` runs the crossings of `doc/crossings.md`, outside CI, `make layout-png` redraws `doc/kensel_column.png`, and `make plots` redraws the datasheet's plots from the run folders of the last `signoff run` (it installs matplotlib into `build/plots-venv`).
+`make` regenerates the netlist and stimulus, draws the three blocks and runs the acceptance pattern on the whole macro at the typical corner, about 25 minutes in one ngspice run, printing its figures at the end; it says so before it starts and names the run's log, `build/macro/spec/macro/tt/run.log`. `make test` runs what CI runs: the unit tests of the bench scripts, `signoff run` on every configuration in `signoff/`, the time of each bench and the CPU-minutes of the whole run (`make times`), and the pending list. A fresh machine needs only `.ci/run`, which installs what is missing and calls `make test`. `make crossings` runs the crossings of `doc/crossings.md`, outside CI, `make layout-png` redraws the picture of each drawn block in `doc/`, and `make plots` redraws the datasheet's plots from the run folders of the last `signoff run` (it installs matplotlib into `build/plots-venv`).
 
 The project needs the sign-off command `signoff`, installed on the machine, with ngspice, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, and the SKY130 kit under `$PDK_ROOT`, and a Python with the `klayout` module in `$PYTHON_EXE`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 | Path | Contents |
 |---|---|
 | `spice/` | one subcircuit a file; `kensel_macro.spice` is written by `tools/make_macro.py` |
-| `layout/` | `kensel_column.py`, which draws the bit column into `build/layout/` |
+| `layout/` | one `klayout.db` script a drawn block (`kensel_column.py`, `kensel_replica.py`, `kensel_coldrv.py`), each writing into `build/layout/` |
 | `benches/` | one ngspice deck a figure group, with the scripts that read their waveforms |
-| `benches/stimulus/` | PWL sources and initial states, written by `benches/stimulus.py` |
 | `benches/blocks/` | block benches used while designing, run with `signoff sim` |
 | `benches/model/` | the block decks and the Icarus testbench of the `model` bench (`benches/model.py`) |
 | `benches/bist/` | the controller's testbenches and the `bist` bench script |
 | `model/` | the event-driven model of the macro |
 | `rtl/` | the March C- self-test controller |
 | `flow/` | the controller's OpenROAD configuration, constraints and the `flow` bench script |
-| `signoff/` | the two configurations, the copied limits and the pending list |
+| `signoff/` | the four configurations (the macro and the three drawn blocks), the copied limits and the pending list |
 | `crossings/` | the configuration of the crossings, which CI does not run |
 | `doc/` | the datasheet and its plots, the design review, the crossings, the notes on design failures and the picture of the column |
-| `tests/` | known-answer tests of the bench scripts and tools; `tests/faults/` holds the planted faults |
+| `tests/` | known-answer tests of the bench scripts and tools; `tests/cases/` holds the PWL sources and initial states of the benches, written by `benches/stimulus.py`, and `tests/faults/` the planted faults. The project takes no test input from elsewhere, so there is no `tests/fixtures/` |
 | `tools/` | the macro netlist writer, the bench timer, the wiring scaler, the layout picture script and the plot script |

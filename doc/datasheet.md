@@ -1,8 +1,8 @@
 # Kensel datasheet
 
-Kensel is a 256-bit synchronous SRAM macro for SKY130, organised as 64 words of 4 bits and clocked at up to 50 MHz from 1.62 to 1.98 V. It is meant as the scratchpad beside a microcontroller's CPU. The 16 by 16 array uses cross-point 8T cells, whose write word lines run along the columns, so the four bits of a word can sit four columns apart: an upset of up to four adjacent cells hits each word at most once. Every transistor is an `nfet_01v8` or a `pfet_01v8`, and the bit column is drawn and extracted.
+Kensel is a 256-bit synchronous SRAM macro for SKY130, organised as 64 words of 4 bits and clocked at up to 50 MHz from 1.62 to 1.98 V. It is meant as the scratchpad beside a microcontroller's CPU. The 16 by 16 array uses cross-point 8T cells, whose write word lines run along the columns, so the four bits of a word can sit four columns apart: an upset of up to four adjacent cells hits each word at most once. Every transistor is an `nfet_01v8` or a `pfet_01v8`. The bit column, the replica column and the column driver are drawn and extracted, 2,743 of the macro's 3,403 devices; the row decoder, the read muxes and the control are schematic.
 
-The views are the transistor netlist (`spice/kensel_macro.spice`), the drawn bit column (`layout/kensel_column.py`), an event-driven SystemVerilog model (`model/kensel_macro.sv`) and a March C- self-test controller (`rtl/kensel_bist.sv`).
+The views are the transistor netlist (`spice/kensel_macro.spice`), the drawn bit column, replica column and column driver (`layout/kensel_column.py`, `layout/kensel_replica.py`, `layout/kensel_coldrv.py`), an event-driven SystemVerilog model (`model/kensel_macro.sv`) and a March C- self-test controller (`rtl/kensel_bist.sv`).
 
 ## Ports
 
@@ -34,12 +34,12 @@ The views are the transistor netlist (`spice/kensel_macro.spice`), the drawn bit
 | Clock high and low time | | 10 | 10 | | ns | every bench runs a 50% duty; no other was simulated |
 | Input setup to the rising edge | tS | 1.0 | | | ns | specification; the benches change every input at this limit |
 | Input hold after the rising edge | tH | 0.1 | | | ns | specification; the benches change every input at this limit |
-| Read access, clock edge to `Q` | tACC | | 3.07 | 4.50 | ns | extracted, run F |
-| `Q` holds its old word after the edge | tOH | 1.0 | 2.66 | 3.94 | ns | model (the latch opening), run F; the minimum is a budget, see below |
+| Read access, clock edge to `Q` | tACC | | 2.54 | 3.81 | ns | extracted, run G |
+| `Q` holds its old word after the edge | tOH | 1.61 | 2.39 | 3.58 | ns | extracted, run G; the minimum at ff, 1.98 V and -40 C |
 
 `Q` changes only in a read, once, between tOH and tACC. Inputs that move inside the setup and hold window, or that are unknown in a cycle that may be enabled, make the addressed word (every word, for an unknown address in a write) or `Q` unknown in the model. A change of `CLK` that may be a rising edge (0 to X or Z, or X or Z to 1) makes `Q` and every word that may be written unknown in the model when `CE` may be high, and is not counted as a cycle; a fall through X or Z is no edge.
 
-The minimum of tOH is not measured: the model bench runs at tt and ss only. The fastest complete read seen is 2.07 ns, at ff, 1.98 V and -40 C (crossing run X1), and at tt the latch opens 0.4 ns before `Q` settles, so 1.0 ns is kept as the budget, and the self-test controller's flow is timed against it.
+tOH is the earliest time at which any bit of `Q` leaves a band of 10% of VDD around its old level after the edge, over reads that move every bit both ways. Its minimum is taken at ff, 1.98 V and -40 C, the fastest corner of the operating range, where a full read takes 1.74 ns. The self-test controller's flow takes 1.6 ns as the earliest arrival of `q`.
 
 ## Operating range
 
@@ -48,55 +48,62 @@ The minimum of tOH is not measured: the model bench runs at tt and ss only. The 
 | Supply | 1.62 to 1.98 V |
 | Temperature | -40 to 85 C |
 | Clock | up to 50 MHz, 50% duty |
-| Corners simulated | tt (1.8 V, 27 C), ss (1.62 V, 85 C), ff (1.98 V, 85 C), sf (1.62 V, 85 C), fs (1.62 V, -40 C); ss at -40 C for the write margin |
+| Corners simulated | tt (1.8 V, 27 C), ss (1.62 V, 85 C), ff (1.98 V, 85 C), sf (1.62 V, 85 C), fs (1.62 V, -40 C); ss at -40 C for the write margin, ff at 1.98 V and -40 C for the output hold |
 
 ## Results
 
-Each figure names what was simulated. *Extracted*: the whole macro with sixteen drawn and extracted bit columns, the rest schematic with estimated wire. *Schematic*: every block from its netlist. *Cell*: the cell netlist alone, or with one extracted column. *Model*: the event-driven model with parameters from block runs at the same corner. *Logic* and *routed*: the controller in Icarus and after the OpenROAD flow. Run F is `.ci/run` on a fresh clone; the README lists the runs.
+Each figure names what was simulated. *Extracted*: the whole macro with the sixteen bit columns, the replica column and the sixteen column drivers drawn and extracted, the rest schematic with estimated wire. *Schematic*: every block from its netlist. *Cell*: the cell netlist alone, or with one extracted column. *Model*: the event-driven model with parameters from block runs at the same corner. *Logic* and *routed*: the controller in Icarus and after the OpenROAD flow. Run G is `.ci/run` on a fresh clone; the README lists the runs.
 
 | Row | Limit | Figure | Kind | Run |
 |---|---|---|---|---|
-| `function_tt`, `function` | 0 errors at 50 MHz | 0 at tt, ss, ff, sf and fs | extracted | F |
-| `vvss_lead` | at least 0 ns | 0.69 ns at ff, the least of five corners | extracted | F |
-| `vvss_idle` (own) | at most 162 mV | 32.8 mV at ff | extracted | F |
-| `q_pulses` (own) | 0 | 0 at every corner | extracted | F |
-| `read_access` | at most 6 ns at ss | 4.50 ns | extracted | F |
-| `read_access_stretch` | at most 4 ns at the worst corner (stretch) | 4.50 ns at ss, missed | extracted | F |
-| `rbl_droop` | at most 150 mV at ff | 23.3 mV | extracted | F |
-| `column_droop` | at most 150 mV at ff, mean plus 3 sigma | 40.7 mV, 30 samples | extracted column | F |
-| `replica_margin` (own) | at least 0 ns, mean less 3 sigma | 0.28 ns at ss, 0.18 ns at ff, 30 samples | extracted column, schematic replica | F |
-| `half_select_snm` | at least 150 mV, mean less 3 sigma | 460 mV at sf, 30 samples | cell | F |
-| `write_margin` | at least 250 mV at ss, -40 C | 596 mV, 30 samples | cell | F |
-| `write_margin_fs_cold` (own) | at least 250 mV at fs, -40 C | 541 mV, 30 samples | cell | F |
-| `standby_current` | at most 5 uA at ff | 0.206 uA | extracted | F |
-| `standby_current_stretch` | at most 1 uA at tt (stretch) | 0.014 uA | extracted | F |
-| `average_power` | at most 300 uW at tt | 238 uW | extracted | F |
-| `model_access` | within 15% of the transistors at tt | 1.2% (3.04 ns against 3.07 ns) | model | F |
-| `model_read_access` (own) | at most 6 ns at ss | 4.55 ns (0.5% from the transistors) | model | F |
-| `bist_bench` | 0 failures | 0 | logic | F |
-| `bist_reset` | 0 unknown outputs | 0 | logic | F |
-| `bist_slack_slow` | at least 0 ns at ss, 100 C, 1.60 V | 0.64 ns | routed | F |
-| `bist_slack_fast` | at least 0 ns at ff, -40 C, 1.95 V | 0.16 ns | routed | F |
-| `bist_route` | 0 violations | 0 | routed | F |
-| `column_area` | reported | 168.45 um2 (5.00 by 33.69 um) | drawn | F |
+| `function_tt`, `function` | 0 errors at 50 MHz | 0 at tt, ss, ff, sf and fs | extracted | G |
+| `vvss_lead` | at least 0 ns | 0.77 ns at ff, the least of five corners | extracted | G |
+| `vvss_idle` (own) | at most 162 mV | 33.4 mV at ff | extracted | G |
+| `q_pulses` (own) | 0 | 0 at every corner | extracted | G |
+| `wl_glitch` (own) | at most 162 mV | 30.5 mV at ff | extracted | G |
+| `read_access` | at most 6 ns at ss | 3.81 ns | extracted | G |
+| `read_access_stretch` | at most 4 ns at the worst corner (stretch) | 3.81 ns at ss | extracted | G |
+| `wl_glitch_access` (own) | at most 162 mV | 39.3 mV at ff | extracted | G |
+| `output_hold` (own) | at least 1.0 ns at ff, 1.98 V, -40 C | 1.61 ns | extracted | G |
+| `decode_lead` (own) | at least 0.1 ns | 0.24 ns at ff, the least of five corners | schematic | G |
+| `rbl_droop` | at most 150 mV at ff | 24.7 mV | extracted | G |
+| `column_droop` | at most 150 mV at ff, mean plus 3 sigma | 40.7 mV, 30 samples | extracted column | G |
+| `replica_margin` (own) | at least 0 ns, mean less 3 sigma | 0.28 ns at ss, 0.18 ns at ff, 30 samples | extracted data column and replica | G |
+| `replica_trip` (own) | 0.60 to 0.90 ns at tt | 0.77 ns | extracted replica | G |
+| `coldrv_vvss_lead` | at least 0 ns at tt, ss and ff | 1.53 ns, the least of three corners | extracted driver and column | G |
+| `half_select_snm` | at least 150 mV, mean less 3 sigma | 460 mV at sf, 30 samples | cell | G |
+| `write_margin` | at least 250 mV at ss, -40 C | 596 mV, 30 samples | cell | G |
+| `write_margin_fs_cold` (own) | at least 250 mV at fs, -40 C | 541 mV, 30 samples | cell | G |
+| `standby_current` | at most 5 uA at ff | 0.168 uA | extracted | G |
+| `standby_current_stretch` | at most 1 uA at tt (stretch) | 0.011 uA | extracted | G |
+| `average_power` | at most 300 uW at tt | 268 uW | extracted | G |
+| `model_access` | within 15% of the transistors at tt | 0.7% (2.53 ns against 2.55 ns) | model | G |
+| `model_read_access` (own) | at most 6 ns at ss | 3.79 ns (0.8% from the transistors) | model | G |
+| `bist_bench` | 0 failures | 0 | logic | G |
+| `bist_reset` | 0 unknown outputs | 0 | logic | G |
+| `bist_slack_slow` | at least 0 ns at ss, 100 C, 1.60 V | 0.64 ns | routed | G |
+| `bist_slack_fast` | at least 0 ns at ff, -40 C, 1.95 V | 0.16 ns | routed | G |
+| `bist_route` | 0 violations | 0 | routed | G |
+| `column_area` | reported | 168.45 um2 (5.00 by 33.69 um) | drawn | G |
+| `kensel_replica.area_um2`, `kensel_coldrv.area_um2` | reported | 181.83 um2 (5.00 by 36.37 um), 81.78 um2 (5.00 by 16.36 um) | drawn | G |
 
-The stretch goal for read access, 4 ns at the worst corner, is missed at ss by 0.5 ns: the replica column that times the output latch adds about that much, and `WLEN` waits for the write window. It gates nothing. Nothing else is unmet or pending.
+Every row is met, the stretch rows included, and nothing is pending. The standby figure at ff includes a stop of 10 us after a read, whose current at its end is within 1% of its start.
 
 The macro has no feedback amplifier and no self-biased block: the sense stages are skewed inverters and the only loops are latches. So no stability or start-up figure applies.
 
 ## Energy
 
-The model bench takes each block's energy from its supply current in block runs at the corner, with the read rows holding a word and its inverse, so half of the bit lines discharge in a read. Its leakage comes from the same blocks held with the clock stopped, and is an estimate: the control block's part depends on the states that its flip-flops take in that run. The binding standby figure is the `standby` bench's, 0.014 uA at tt and 0.206 uA at ff, with the whole macro's clock stopped after real cycles.
+The model bench takes each block's energy from its supply current in block runs at the corner, with the read rows holding a word and its inverse, so half of the bit lines discharge in a read. Its leakage comes from the same blocks held with the clock stopped, and is an estimate: the control block's part depends on the states that its flip-flops take in that run. The binding standby figure is the `standby` bench's, 0.011 uA at tt and 0.168 uA at ff, with the whole macro's clock stopped after real cycles.
 
 | Per cycle | tt | ss | Unit |
 |---|---|---|---|
-| Read | 3.42 | 2.83 | pJ |
-| Write | 5.16 | 4.21 | pJ |
-| Idle (`CE` low, clock running) | 1.35 | 1.09 | pJ |
+| Read | 3.56 | 2.90 | pJ |
+| Write | 6.16 | 5.03 | pJ |
+| Idle (`CE` low, clock running) | 1.43 | 1.16 | pJ |
 | Leakage | 0.007 | 0.013 | uW |
-| Model power, alternating reads and writes at 50 MHz | 208 | 171 | uW |
+| Model power, alternating reads and writes at 50 MHz | 236 | 193 | uW |
 
-The transistor `power` bench reads cells that all hold 0, so every bit line discharges in every read: 238 uW at tt. The model's 208 uW is for half the bit lines, which is the mean over random data. The control block takes 1.36 pJ of a read and 2.33 pJ of a write, the columns 1.06 and 1.62 pJ (at tt).
+The transistor `power` bench reads cells that all hold 0, so every bit line discharges in every read: 268 uW at tt. The model's 236 uW is for half the bit lines, which is the mean over random data. The control block takes 1.48 pJ of a read and 2.77 pJ of a write, the columns 1.08 and 1.65 pJ, the column drivers 0.20 and 0.73 pJ and the replica 0.24 pJ in either (at tt). The replica discharges its bit line under every word line, in writes too, since its cells' `M8` cannot be cut from `QB` in the drawn cell.
 
 ## Self-test controller
 
