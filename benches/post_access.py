@@ -75,12 +75,11 @@ def hold_time(table, cycles, vdd):
     return earliest
 
 
-def compute(table=None, cycles=None, vdd=None, memory=None):
-    if cycles is None:
-        cycles, memory = stimulus.access_pattern(), stimulus.ACCESS_WORDS
+def compute(table=None, cycles=None, vdd=None):
+    cycles = stimulus.access_pattern() if cycles is None else cycles
     vdd = waves.supply() if vdd is None else vdd
     table = waves.read_table(waves.run_folder() / "access.txt") if table is None else table
-    return {"t_access_ns": max(access_times(table, cycles, vdd, memory)) / NS,
+    return {"t_access_ns": max(access_times(table, cycles, vdd)) / NS,
             "t_hold_ns": hold_time(table, cycles, vdd) / NS,
             "wl_glitch_mv": post_macro.word_line_glitch(table, cycles) * 1000}
 

@@ -32,8 +32,8 @@ class GeneratedTest(unittest.TestCase):
                 self.assertEqual((ROOT / "tests" / "cases" / f"{name}.inc").read_text(), text)
 
     def test_every_read_follows_a_write(self):
-        self.assertTrue(stimulus.expected_outputs(stimulus.macro_pattern()))
-        self.assertTrue(stimulus.expected_outputs(stimulus.access_pattern(), stimulus.ACCESS_WORDS))
+        for pattern in (stimulus.macro_pattern(), stimulus.access_pattern()):
+            self.assertTrue(stimulus.expected_outputs(pattern))
         with self.assertRaises(ValueError):
             stimulus.expected_outputs([stimulus.read(3)])
 
@@ -65,7 +65,7 @@ class PatternTest(unittest.TestCase):
             self.assertIn(stimulus.ALL_ONES ^ stimulus.checkerboard_word(address), seen[address])
 
     def test_access_reads_move_every_bit_both_ways(self):
-        words = [word for _, word in stimulus.expected_outputs(stimulus.access_pattern(), stimulus.ACCESS_WORDS)]
+        words = [word for _, word in stimulus.expected_outputs(stimulus.access_pattern())]
         shown = [a for a, b in zip(words, [None] + words) if a != b]
         for bit in range(stimulus.BITS):
             levels = [(word >> bit) & 1 for word in shown]
