@@ -15,12 +15,12 @@ VLOAD vload 0 pwl(0 0 20.0n {vdd})
 .control
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(xmacro.wl0) v(xmacro.wl1) v(xmacro.wl2) v(xmacro.wl3) v(xmacro.wl4) v(xmacro.wl5) v(xmacro.wl6) v(xmacro.wl7) v(xmacro.wl8) v(xmacro.wl9) v(xmacro.wl10) v(xmacro.wl11) v(xmacro.wl12) v(xmacro.wl13) v(xmacro.wl14) v(xmacro.wl15)
 save v(xmacro.wl15) v(xmacro.xcol3.vvss) v(xmacro.wwlb3) v(xmacro.xcol3.xcell15_q)
-save v(xmacro.wl0) v(xmacro.rbl0) v(xmacro.so0) v(xmacro.rdone) v(xmacro.rlat)
+save v(xmacro.rbl3) v(xmacro.so3) v(xmacro.rdone) v(xmacro.rlat)
 run
 set wr_singlescale
 set wr_vecnames
 wrdata access.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(xmacro.wl0) v(xmacro.wl1) v(xmacro.wl2) v(xmacro.wl3) v(xmacro.wl4) v(xmacro.wl5) v(xmacro.wl6) v(xmacro.wl7) v(xmacro.wl8) v(xmacro.wl9) v(xmacro.wl10) v(xmacro.wl11) v(xmacro.wl12) v(xmacro.wl13) v(xmacro.wl14) v(xmacro.wl15)
-wrdata access_nodes.txt v(xmacro.wl15) v(xmacro.xcol3.vvss) v(xmacro.wwlb3) v(xmacro.xcol3.xcell15_q) v(xmacro.wl0) v(xmacro.rbl0) v(xmacro.so0) v(xmacro.rdone) v(xmacro.rlat)
+wrdata access_nodes.txt v(xmacro.wl15) v(xmacro.xcol3.vvss) v(xmacro.wwlb3) v(xmacro.xcol3.xcell15_q) v(xmacro.rbl3) v(xmacro.so3) v(xmacro.rdone) v(xmacro.rlat)
 .endc
 
 .end

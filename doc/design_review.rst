@@ -322,7 +322,7 @@ before any of it was built.
        ``RLATB`` with the mux already on the column select. The replica's load is kept, since
        its margin at ff is 0.18 ns.
      - ``decode`` bench, own row ``decode_lead`` at least 0.1 ns at the five corners (run G)
-       and 0.157 ns at ff, 1.98 V, -40 C (run P7); ``wl_glitch`` in ``macro`` and
+       and 0.18 ns at ff, 1.98 V, -40 C (crossing run X3); ``wl_glitch`` in ``macro`` and
        ``wl_glitch_access`` in ``access``, whose reads step the row group every time (run G).
    * - 28
      - Trimming the acceptance pattern to the checkerboard and its inverse leaves only words

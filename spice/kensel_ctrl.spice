@@ -68,8 +68,8 @@ XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=
 XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.9 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends kensel_ctrl_delay_long
 
-* Read tap stage: at l=0.65 a read's row enable trails the decoded address by 0.15 ns at
-* ff, 1.98 V, -40 C, where the chain runs fastest against the flip-flops, and by 0.43 ns at ss
+* Read tap stage: at l=0.65 a read's row enable trails the decoded address by 0.18 ns at
+* ff, 1.98 V, -40 C, where the chain runs fastest against the flip-flops, and by 0.47 ns at ss
 .subckt kensel_ctrl_delay_read A Y VDD VSS
 XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.65 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.65 ad=0.24 as=0.24 pd=2.26 ps=2.26

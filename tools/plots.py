@@ -32,9 +32,10 @@ SNM_CORNER = "sf"
 # signoff run names the folders ss_temp_-40_sample_N, signoff sim --at temp=-40 ss_temp_-40.0_sample_N
 WM_CORNER = r"ss_temp_-40(?:\.0)?"
 
-# the last write, a 0 over a cell that powers up at 1, and the first read, whose Q falls from 1
+# the last write, a 0 over a cell that powers up at 1, and the read of that word after one
+# that shows 1 in the bit, so that its cell discharges RBL and Q falls
 WRITE_CYCLE = 5
-READ_CYCLE = 6
+READ_CYCLE = 9
 WRITE_BIT = 0
 READ_BIT = 0
 
@@ -183,7 +184,7 @@ def access_plot(roots):
     access = crossing(output, read_edge, 0)
 
     fig = figure(6.4)
-    top, bottom = fig.subplots(2, 1, sharex=True)
+    top, bottom = fig.subplots(2, 1)
     bottom.plot(*trace("v(clk)"), color="#bbbbbb", linewidth=0.8, linestyle=":", label="CLK")
     for axes, traces in ((top, write_traces), (bottom, read_traces)):
         for (name, label), colour in zip(traces, COLOURS):
@@ -191,7 +192,7 @@ def access_plot(roots):
         axes.set_ylabel("V")
         axes.set_ylim(-0.15, vdd + 0.2)
         axes.grid(True, color="#dddddd", linewidth=0.6)
-        axes.legend(loc="center", bbox_to_anchor=(0.5, 0.5), fontsize=8, framealpha=1.0, edgecolor="#cccccc")
+        axes.legend(loc="center right", bbox_to_anchor=(0.99, 0.5), fontsize=8, framealpha=1.0, edgecolor="#cccccc")
     arrows = ((top, write_edge, flip, "cell Q"), (bottom, read_edge, access, f"Q{READ_BIT}"))
     for axes, edge, event, label in arrows:
         axes.annotate("", xy=(event, vdd / 2), xytext=(edge, vdd / 2),
@@ -202,9 +203,10 @@ def access_plot(roots):
                   fontsize=9, loc="left")
     bottom.set_title(f"Read of word {read.address}, bit {READ_BIT}: column {read_column}, row {read_row}",
                      fontsize=9, loc="left")
-    bottom.set_xlim(stimulus.edge_ns(WRITE_CYCLE) - 1.5, stimulus.edge_ns(READ_CYCLE) + 15.0)
+    top.set_xlim(stimulus.edge_ns(WRITE_CYCLE) - 1.5, stimulus.edge_ns(WRITE_CYCLE) + 15.0)
+    bottom.set_xlim(stimulus.edge_ns(READ_CYCLE) - 1.5, stimulus.edge_ns(READ_CYCLE) + 15.0)
     bottom.set_xlabel("time (ns)")
-    fig.suptitle(f"Write and read at {corner}, extracted columns, nominal devices (1 sample, no mismatch)",
+    fig.suptitle(f"Write and read at {corner}, drawn blocks extracted, nominal devices (1 sample, no mismatch)",
                  fontsize=10)
     fig.tight_layout()
     return picture(fig)

@@ -108,60 +108,66 @@ The `bist` bench runs it on the model in Icarus through a 0.3 ns clock-to-output
 
 ## Results
 
-Each figure is marked by what was simulated. **Extracted**: the whole macro with sixteen drawn and extracted bit columns and the rest schematic; every macro bench runs this way in CI. **Schematic**: every block from its SPICE netlist (`signoff sim --schematic`), on a copy of the macro netlist that carries the first cut's estimated wire loads on the columns (15 fF on RBL, 12 fF on WWL and WWLB, 20 fF on each WL). **Cell**: the cell's netlist alone, or with one extracted column for the transient half-select case. The runs P1 to P6 are design runs of the working tree between commits; all but P1 ran the circuits that runs E and F hold. The runs:
+Each figure is marked by what was simulated. **Extracted**: the whole macro with the sixteen bit columns, the replica column and the sixteen column drivers drawn and extracted, and the rest schematic; every macro bench runs this way in CI. **Schematic**: the blocks from their SPICE netlists. **Cell**: the cell's netlist alone, or with one extracted column for the transient half-select case. **Drawn block**: the block's own configuration, on its extracted netlist alone. The runs:
 
 | Run | What | When |
 |---|---|---|
-| F | `.ci/run` on a fresh clone of commit `4a901be`, with an empty HOME | 2026-12-23 09:37 to 10:10 |
-| E | the same on commit `db401bc`, before the model and the self-test; cited by the design review, and every figure of it came out the same in run F | 07:01 to 07:30 |
-| P1, P4 | `power` with one supply for each block, extracted, at tt, before and after the replica's read flag moved to its M8 gates | 03:16 and 06:15 |
-| P2 | `power` on the schematic at tt | 04:12 |
-| P3 | `replica` with 30 samples at ss, ff and fs | 04:13 |
-| P5 | `macro` on the schematic at ff | 05:36 |
-| P6 | `ctrl` block bench at the five corners | 03:57 |
-| X1, X2 | `make crossings`, recorded in `doc/crossings.md` | 05:14 and 05:28 |
+| G | `.ci/run` on a fresh clone of commit `d320aa2`, with an empty HOME | 2026-12-23 22:39 to 23:35 |
+| F | the same on commit `4a901be`, before this read path and the drawn replica and driver | 09:37 to 10:10 |
+| P7 | `decode` at ss and at ff, 1.98 V, -40 C, with the read tap stage at l=0.45, 0.65 and 0.9 | 20:27 to 20:50 |
+| P8 | `macro` at tt with the drivers extracted, timed with `/usr/bin/time` | 20:52 to 21:17 |
+| P9 | `access` at tt with the coupling capacitors under 0.1 fF lumped to ground, against the extracted netlists as they are, and again with the drivers schematic | 21:28 to 22:25 |
+| P10 | a 22-cycle probe of the acceptance pattern at tt with every drawn block extracted, with the drivers schematic, and with the replica and drivers schematic | 22:26 to 22:30 |
+| P11 | `access` at ss with the read column's `RBL` and `SO` saved, for the datasheet's write and read plot | 22:43 to 22:51 |
+| X3 | `decode` and `access` at the three supply and temperature crossings, recorded in `doc/crossings.md` | 22:29 to 22:58 |
 
 | Row | Limit | Figure | Kind | Run |
 |---|---|---|---|---|
-| `function_tt` | 0 errors | 0 | extracted | F |
-| `function` | 0 errors at every corner | 0 at each of tt, ss, ff, sf, fs | extracted | F |
-| `vvss_lead` | at least 0 ns | 0.69 ns at ff (tt 0.91, ss 1.25, sf 1.20, fs 0.97) | extracted | F |
-| `vvss_lead` | plan: 0.5 ns on the schematic | 0.72 ns at ff | schematic | P5 |
-| `vvss_idle` (own row) | at most 162 mV, 10% of 1.62 V | 32.8 mV at ff (tt 27.0, ss 22.7, sf 24.8, fs 17.4) | extracted | F |
-| `q_pulses` (own row) | 0 | 0 at every corner | extracted | F |
-| `read_access` | at most 6 ns at ss | 4.50 ns | extracted | F |
-| `read_access_stretch` | at most 4 ns at the worst corner (stretch) | 4.50 ns at ss, missed (tt 3.06, ff 2.29, sf 3.79, fs 3.77) | extracted | F |
-| `rbl_droop` | at most 150 mV at ff | 23.3 mV | extracted | F |
-| `column_droop` | at most 150 mV at ff, mean plus 3 sigma | 40.7 mV, 30 samples | extracted column alone | F |
-| `replica_margin` (own row) | at least 0 ns, mean less 3 sigma | 0.18 ns at ff, 0.28 ns at ss, 30 samples | extracted data column, schematic replica | F |
-| `half_select_snm` | at least 150 mV, mean less 3 sigma | 460 mV at sf, 30 samples | cell | F |
-| `write_margin` | at least 250 mV, mean less 3 sigma | 596 mV at ss, -40 C, 30 samples | cell | F |
-| `write_margin_fs_cold` (own row) | at least 250 mV, mean less 3 sigma | 541 mV at fs, -40 C, 30 samples | cell | F |
-| `standby_current` | at most 5 uA | 0.206 uA at ff | extracted | F |
-| `standby_current_stretch` | at most 1 uA (stretch) | 0.014 uA at tt | extracted | F |
-| `average_power` | at most 300 uW | 238 uW | extracted | F |
-| `average_power` | plan: 220 uW on the schematic | 228 uW, missed | schematic | P2 |
-| `column_area` | reported | 168.45 um2 (5.00 by 33.69 um) | drawn | F |
-| `model_access` | within 15% of the transistors at tt | 1.2%: 3.04 ns against 3.07 ns (0.5% at ss: 4.55 against 4.52 ns) | model against extracted | F |
-| `model_read_access` (own row) | model's read access at most 6 ns at ss | 4.55 ns | model | F |
-| `bist_bench` | 0 failures | 0: a clean March C-, all six forced faults reported, the timing cases right | logic | F |
-| `bist_reset` | 0 unknown outputs | 0 | logic | F |
-| `bist_slack_slow` | at least 0 ns at `ss_100C_1v60`, 5% derate | 0.64 ns (hold; setup 10.5 ns) | routed | F |
-| `bist_slack_fast` | at least 0 ns at `ff_n40C_1v95`, 5% derate | 0.16 ns (hold; setup 12.8 ns) | routed | F |
-| `bist_route` | 0 routing, DRC and antenna violations | 0 | routed | F |
+| `function_tt` | 0 errors | 0 | extracted | G |
+| `function` | 0 errors at every corner | 0 at each of tt, ss, ff, sf, fs | extracted | G |
+| `vvss_lead` | at least 0 ns | 0.77 ns at ff (tt 0.97, ss 1.38, sf 1.29, fs 1.12) | extracted | G |
+| `vvss_idle` (own row) | at most 162 mV, 10% of 1.62 V | 33.4 mV at ff (tt 25.8, ss 21.9, sf 24.9, fs 17.8) | extracted | G |
+| `q_pulses` (own row) | 0 | 0 at every corner | extracted | G |
+| `wl_glitch` (own row) | at most 162 mV | 30.5 mV at ff (tt 22.0, ss 21.3, sf 19.8, fs 17.3) | extracted | G |
+| `read_access` | at most 6 ns at ss | 3.81 ns | extracted | G |
+| `read_access_stretch` | at most 4 ns at the worst corner (stretch) | 3.81 ns at ss, met (tt 2.54, ff 1.94, sf 3.17, fs 3.10) | extracted | G |
+| `wl_glitch_access` (own row) | at most 162 mV | 39.3 mV at ff (tt 30.9, ss 28.7, sf 28.0, fs 23.6) | extracted | G |
+| `output_hold` (own row) | at least 1.0 ns at ff, 1.98 V, -40 C | 1.61 ns | extracted | G |
+| `decode_lead` (own row) | at least 0.1 ns at the five corners | 0.24 ns at ff (tt 0.29, ss 0.47, sf 0.43, fs 0.35) | schematic control and decoder | G |
+| `rbl_droop` | at most 150 mV at ff | 24.7 mV | extracted | G |
+| `column_droop` | at most 150 mV at ff, mean plus 3 sigma | 40.7 mV, 30 samples | drawn block | G |
+| `replica_margin` (own row) | at least 0 ns, mean less 3 sigma | 0.18 ns at ff, 0.28 ns at ss, 30 samples | extracted data column and replica | G |
+| `replica_trip` (own row) | 0.60 to 0.90 ns at tt | 0.77 ns | drawn block | G |
+| `coldrv_vvss_lead` | at least 0 ns at tt, ss and ff | 1.53 ns (ss 1.53, ff 1.53) | drawn block, the driver on its column | G |
+| `half_select_snm` | at least 150 mV, mean less 3 sigma | 460 mV at sf, 30 samples | cell | G |
+| `write_margin` | at least 250 mV, mean less 3 sigma | 596 mV at ss, -40 C, 30 samples | cell | G |
+| `write_margin_fs_cold` (own row) | at least 250 mV, mean less 3 sigma | 541 mV at fs, -40 C, 30 samples | cell | G |
+| `standby_current` | at most 5 uA | 0.168 uA at ff, with a stop of 10 us after a read | extracted | G |
+| `standby_current_stretch` | at most 1 uA (stretch) | 0.011 uA at tt | extracted | G |
+| `average_power` | at most 300 uW | 268 uW | extracted | G |
+| `column_area` | reported | 168.45 um2 (5.00 by 33.69 um) | drawn block | G |
+| `model_access` | within 15% of the transistors at tt | 0.7%: 2.53 ns against 2.55 ns (0.8% at ss: 3.79 against 3.82 ns) | model against extracted | G |
+| `model_read_access` (own row) | model's read access at most 6 ns at ss | 3.79 ns | model | G |
+| `bist_bench` | 0 failures | 0: a clean March C-, all six forced faults reported, the timing cases right | logic | G |
+| `bist_reset` | 0 unknown outputs | 0 | logic | G |
+| `bist_slack_slow` | at least 0 ns at `ss_100C_1v60`, 5% derate | 0.64 ns (hold; setup 10.5 ns) | routed | G |
+| `bist_slack_fast` | at least 0 ns at `ff_n40C_1v95`, 5% derate | 0.16 ns (hold; setup 12.8 ns) | routed | G |
+| `bist_route` | 0 routing, DRC and antenna violations | 0 | routed | G |
 
-Run F ended SIGNOFF PASS for both configurations. `kensel_column` is DRC clean in the kit's KLayout deck and in Magic's full rules, matches LVS with 134 devices and 24 ports, and its planted `fault_layout` is caught by LVS. In `kensel` every row is met, and the planted `fault_cell` (caught by `write_margin_fs_cold`), `fault_model` (caught by `model_read_access` at 8.07 ns) and `fault_logic` (caught by `bist_bench`) are all caught. `signoff/pending` holds no row.
+In run G all four configurations ended SIGNOFF PASS. `kensel_column`, `kensel_replica`, `kensel_coldrv` and the abutted pair are DRC clean in the kit's KLayout deck and in Magic's full rules and match LVS, and the column's planted `fault_layout` is caught by LVS. In `kensel` every row is met, and the planted `fault_cell` (caught by `write_margin_fs_cold`), `fault_model` (the replica's load drawn ten times too wide, caught by `model_read_access` at 7.52 ns) and `fault_logic` (caught by `bist_bench`) are all caught. `signoff/pending` holds no row.
 
-Two figures miss a goal that gates nothing. The read access at ss is 4.50 ns against the 4 ns stretch: the replica adds about 0.5 ns, because it trips 1.76 times later than a data column at ss, and `WLEN` now follows the write window, 0.35 ns later than in the first cut. The schematic power is 228 uW against the plan's 220 uW: the bit lines take 107 uW of the 238 uW extracted (control 88, row decoder 21, column drivers 14, replica 6 and read muxes 3, run P4), and every cycle of the power pattern reads or grounds all sixteen of them. Extraction adds 10 uW to the schematic figure, and the extracted figure is within the plan's 250 uW for the drawn column.
+The read access at ss went from 4.50 ns (run F) to 3.81 ns in two of the plan's three cuts. A read's `WLEN` now comes from a read tap of its own, 0.45 ns earlier at ss, and `RLAT` reaches `Q` through two gates where it went through five, so `RDONE` to `Q` takes 0.58 ns at ss in the model's block runs. The third cut, the replica's surplus, was left: its margin at ff is 0.18 ns, mean less 3 sigma, and cutting its load would take it from the fast corner as well. At ss, 1.62 V and -40 C the access is 3.76 ns (run X3). The power rose from 238 to 268 uW at tt. The replica now discharges its bit line under every word line, in writes too, and takes 0.24 pJ of every cycle in the model's block runs, 12 uW at 50 MHz.
 
-The `macro` bench runs 196 cycles of the acceptance pattern on the whole macro. Its time and peak memory with sixteen extracted columns in run F, with six runs sharing eight cores:
+The `macro` bench runs 196 cycles of the acceptance pattern on the whole macro. Its time in run G, with six runs sharing eight cores, and its peak memory:
 
 | Corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| `macro` wall time | 19 min | 19 min | 18 min | 19 min | 18 min |
-| peak memory | 2.9 GB, measured with `/usr/bin/time` in design runs at tt and sf | | | | |
+| `macro` wall time | 26 min | 24 min | 25 min | 24 min | 25 min |
+| peak memory | 3.0 GB, measured with `/usr/bin/time` at tt (run P8) | | | | |
 
-Run F used 158 CPU-minutes in all, planted faults included (`make times`), and 33 minutes of wall time on eight cores. Of those, `macro` took 93, `model` 13 (8 at tt, 5 at ss), its planted fault 4, `flow` 1.5 (with two threads for part of it) and `bist` under 0.1. `make test` runs as many benches in parallel as the memory allows, leaving a fifth of it free, at 2.9 GB a run.
+One `macro` cycle took 7.6 s of CPU at tt with the drivers extracted (run P8: 1,498 s for 196 cycles), against 6.0 s with the columns alone in run F. In a 22-cycle probe (run P10), holding the drivers schematic saved 9% of the time and holding the replica schematic as well saved nothing more, and in `access` (run P9) lumping every coupling capacitor under 0.1 fF to ground moved the access by under 0.01% and saved no time either.
+
+Run G used 230 CPU-minutes in all, planted faults included (`make times`), against the 180 that the ledger allows, and 56 minutes of wall time on eight cores. Of those, `macro` took 124, `access` 27, `snm` 20, `model` 14, `decode` 7, `replica` 7 and `flow` 2. The ledger is not closed: the levers measured here would recover about 11 CPU-minutes from holding the drivers schematic in `macro`, and that still leaves it over, so `macro` holds every drawn block extracted. `make test` runs as many benches in parallel as the memory allows, leaving a fifth of it free, at 2.9 GB a run.
 
 ## Using it
 

@@ -146,9 +146,9 @@ Of the configuration's planted faults, only `fault_logic` reaches the self-test:
 
 ## Plots
 
-The plots come from the run folders of run F, written by `tools/plots.py` (`make plots`).
+The plots are written by `tools/plots.py` (`make plots`). The write and read comes from run P11, an `access` run at ss on the sources of run G with the read column's `RBL` and `SO` saved, and the half-select and write-margin plots from the `snm` and `wm` runs of run G.
 
-A write and a read of the whole macro at ss, 1.62 V and 85 C:
+A write and a read of the whole macro at ss, 1.62 V and 85 C. A read's `WL` rises 1.9 ns after `CLK`, before the write's, and `RLAT` follows `RDONE` by 0.3 ns:
 
 ![Write and read at ss](read_write_ss.png)
 
@@ -163,3 +163,7 @@ The write-margin sweep at ss and -40 C with 30 samples:
 The drawn bit column, 5.00 by 33.69 um:
 
 ![Bit column](kensel_column.png)
+
+The drawn replica column, 5.00 by 36.37 um, with its extra RBL load under the foot, and the column driver tile, 5.00 by 16.36 um:
+
+![Replica column](kensel_replica.png) ![Column driver](kensel_coldrv.png)

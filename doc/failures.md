@@ -132,7 +132,7 @@ Fix: separate leakage runs of the same blocks, every input held at its stopped-c
 
 A read's `WLEN` first came from a fourth chain stage of its own, a copy of the write window's stage. At ss it brought the read access from 4.50 to 3.60 ns, but the `decode` bench gave a lead of 0.0997 ns at ff, 1.98 V, -40 C against the 0.1 ns row, on the steps 3 to 4, 15 to 0 and 0 to 5 and on the read after a write, where both the low and the high predecode move. The delay stages at l=0.45 speed up more towards fast and cold than the flip-flop and three decoder gates do. A long-channel stage at l=0.9 gave 0.235 ns there, but cost 0.2 ns of access at ss.
 
-Fix: the read tap stage is drawn at l=0.65, which gives 0.157 ns at ff, -40 C and 0.433 ns at ss. The read access is 3.81 ns at ss with the replica and the drivers extracted.
+Fix: the read tap stage is drawn at l=0.65, which gave 0.157 ns at ff, -40 C and 0.433 ns at ss in that design run, and 0.18 ns at ff, -40 C on the final sources. The read access is 3.81 ns at ss with the replica and the drivers extracted.
 
 ## The decode bench lost its precharge loads with the replica drawn
 
@@ -145,3 +145,15 @@ Fix: the deck loads `PREB` with the precharge pfet itself, sixteen times, at the
 The first tile put a metal 1 contact on every diffusion contact at a 0.34 um pitch, which left 0.17 um between contacts against 0.19 um. The RBL pull-down's gate contact then sat 0.11 um from its own local interconnect strips (0.17 um needed), and the `WLEN` stub of metal 2 between its two vias was narrower than their pads, which left a 0.105 um notch in one net.
 
 Fix: a metal 1 contact on every other diffusion contact, the gate contact moved 0.1 um, and the stub drawn as wide as the upper via's pad.
+
+## The model put a replaced read's word on Q early
+
+A new case of the timing testbench, a clock that goes from 0 to X and back to 0 before a clean rising edge, showed `Q` taking the later read's word about 1 ns before its access time. Icarus reuses an automatic task's frame for its next call, so the read scheduled by the unknown edge saw the token of the clean one and put that word on `Q` at its own, earlier time. The old token check had never worked under Icarus either.
+
+Fix: the model schedules a read with delayed non-blocking assignments, `Q` to unknown at the output hold and the read's token at the access time, and one process shows the word of the last read.
+
+## The CPU ledger did not close with the drivers extracted
+
+With the replica and the sixteen drivers extracted and the new read path, one `macro` cycle took 7.6 s of CPU at tt, against 6.0 s with the columns alone, and the whole CI run took about 230 CPU-minutes against 180, 124 of them in `macro`. Lumping the coupling capacitors under 0.1 fF to ground (405 of the column's 531 signal couplings) moved the access by under 0.01% and saved no time. Holding the drivers schematic saved 9% of a `macro` cycle, about 11 CPU-minutes over five corners, and holding the replica schematic as well saved nothing more. Reading the access from a preset array would have saved about 9 more, but dropped the write that the datasheet plots.
+
+Not fixed: `macro` holds every drawn block extracted, and the ledger stays open in `signoff/pending` with its figure.
