@@ -112,7 +112,7 @@ Each figure is marked by what was simulated. **Extracted**: the whole macro with
 
 | Run | What | When |
 |---|---|---|
-| G | `.ci/run` on a fresh clone of commit `d320aa2`, with an empty HOME | 2026-12-23 22:39 to 23:35 |
+| G | `.ci/run` on a fresh clone of commit `cb2a6bb`, with an empty HOME | 2026-12-23 23:25 to 2026-12-24 00:08 |
 | F | the same on commit `4a901be`, before this read path and the drawn replica and driver | 09:37 to 10:10 |
 | P7 | `decode` at ss and at ff, 1.98 V, -40 C, with the read tap stage at l=0.45, 0.65 and 0.9 | 20:27 to 20:50 |
 | P8 | `macro` at tt with the drivers extracted, timed with `/usr/bin/time` | 20:52 to 21:17 |
@@ -162,12 +162,12 @@ The `macro` bench runs 196 cycles of the acceptance pattern on the whole macro. 
 
 | Corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| `macro` wall time | 26 min | 24 min | 25 min | 24 min | 25 min |
+| `macro` wall time | 23 min | 22 min | 22 min | 21 min | 22 min |
 | peak memory | 3.0 GB, measured with `/usr/bin/time` at tt (run P8) | | | | |
 
 One `macro` cycle took 7.6 s of CPU at tt with the drivers extracted (run P8: 1,498 s for 196 cycles), against 6.0 s with the columns alone in run F. In a 22-cycle probe (run P10), holding the drivers schematic saved 9% of the time and holding the replica schematic as well saved nothing more, and in `access` (run P9) lumping every coupling capacitor under 0.1 fF to ground moved the access by under 0.01% and saved no time either.
 
-Run G used 230 CPU-minutes in all, planted faults included (`make times`), against the 180 that the ledger allows, and 56 minutes of wall time on eight cores. Of those, `macro` took 124, `access` 27, `snm` 20, `model` 14, `decode` 7, `replica` 7 and `flow` 2. The ledger is not closed: the levers measured here would recover about 11 CPU-minutes from holding the drivers schematic in `macro`, and that still leaves it over, so `macro` holds every drawn block extracted. `make test` runs as many benches in parallel as the memory allows, leaving a fifth of it free, at 2.9 GB a run.
+Run G used 201 CPU-minutes in all, planted faults included (`make times`), against the 180 that the ledger allows, and 43 minutes of wall time on eight cores. Of those, `macro` took 111, `access` 24, `snm` 18, `model` 13, the planted faults 7, `replica` 7, `decode` 6 and `flow` 2. The ledger is not closed: the levers measured here would recover about 10 CPU-minutes from holding the drivers schematic in `macro`, and that still leaves it over, so `macro` holds every drawn block extracted. `make test` runs as many benches in parallel as the memory allows, leaving a fifth of it free, at 2.9 GB a run.
 
 ## Using it
 

@@ -154,6 +154,12 @@ Fix: the model schedules a read with delayed non-blocking assignments, `Q` to un
 
 ## The CPU ledger did not close with the drivers extracted
 
-With the replica and the sixteen drivers extracted and the new read path, one `macro` cycle took 7.6 s of CPU at tt, against 6.0 s with the columns alone, and the whole CI run took about 230 CPU-minutes against 180, 124 of them in `macro`. Lumping the coupling capacitors under 0.1 fF to ground (405 of the column's 531 signal couplings) moved the access by under 0.01% and saved no time. Holding the drivers schematic saved 9% of a `macro` cycle, about 11 CPU-minutes over five corners, and holding the replica schematic as well saved nothing more. Reading the access from a preset array would have saved about 9 more, but dropped the write that the datasheet plots.
+With the replica and the sixteen drivers extracted and the new read path, one `macro` cycle took 7.6 s of CPU at tt, against 6.0 s with the columns alone, and the whole CI run took 201 CPU-minutes against 180, 111 of them in `macro`. Lumping the coupling capacitors under 0.1 fF to ground (405 of the column's 531 signal couplings) moved the access by under 0.01% and saved no time. Holding the drivers schematic saved 9% of a `macro` cycle, about 10 CPU-minutes over five corners, and holding the replica schematic as well saved nothing more. Reading the access from a preset array would have saved about 9 more, but dropped the write that the datasheet plots.
 
 Not fixed: `macro` holds every drawn block extracted, and the ledger stays open in `signoff/pending` with its figure.
+
+## A CI run lost a macro run to the memory limit
+
+The first `.ci/run` of this read path ended SIGNOFF FAIL: ngspice of `macro` at ff exited with code -9, 20 s in, and the five rows that it feeds gave no value. `make test` sizes its parallel runs from the memory available when it starts, at 2.9 GB a run, and four more runs of about 3 GB each (the crossings and a plot run) were started beside it on the same machine, so the kernel ended one.
+
+Fix: none in the project. The CI run was repeated with nothing else running; a machine shared with other simulations needs `JOBS` set by hand.
