@@ -24,7 +24,7 @@ def access_times(table, cycles, vdd, memory=None):
             continue
         if not cycle.enable:
             continue
-        clock = [clock_edge(table, n, vdd)]
+        clock = clock_edge(table, n, vdd)
         sample = stimulus.sample_ns(n + 1) * NS
         word = memory[cycle.address]
         for bit in range(stimulus.BITS):
@@ -32,11 +32,11 @@ def access_times(table, cycles, vdd, memory=None):
             value = (word >> bit) & 1
             if (table.at(name, sample) > vdd / 2) != bool(value):
                 raise WaveError(f"cycle {n}: Q{bit} reads {1 - value}, not {value}")
-            passes = waves.crossings(table.time, table[name], vdd / 2, clock[0], sample)
+            passes = waves.crossings(table.time, table[name], vdd / 2, clock, sample)
             if shown is not None and ((shown >> bit) & 1) != value and not passes:
                 raise WaveError(f"cycle {n}: Q{bit} changes with no crossing")
             if passes:
-                times.append(passes[-1] - clock[0])
+                times.append(passes[-1] - clock)
         shown = word
     if not times:
         raise WaveError("no read moved Q")
