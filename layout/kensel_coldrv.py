@@ -15,9 +15,10 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from kensel_column import (  # noqa: E402
-    CELL_W, CUT, DIFF, LI, LICON, MCON, MET1, MET2, MET3, NPC, NSDM, NWELL, POLY, PORT_LINES, PSDM,
-    TAP, TRACK_W, TRACKS, VIA2, VIA2_CUT, Drawing, column, snap)
+from drawing import (  # noqa: E402
+    CUT, DIFF, LI, LICON, MCON, MET1, MET2, MET3, NPC, NSDM, NWELL, POLY, PSDM, TAP, VIA2, VIA2_CUT,
+    Drawing, snap)
+from kensel_column import CELL_W, PORT_LINES, TRACK_W, TRACKS, column  # noqa: E402
 
 OUT = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build/layout")
 

@@ -7,9 +7,9 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from drawing import CUT, LI, MET2, Drawing, Row, rail  # noqa: E402
 from kensel_column import (  # noqa: E402
-    CELL_H, CUT, LI, MET2, PORT_LINES, ROWS, TRACK_W, TRACKS,
-    Drawing, Row, bitcell, end_taps, foot, place_rows, rail)
+    CELL_H, PORT_LINES, ROWS, TRACK_W, TRACKS, bitcell, end_taps, foot, place_rows)
 
 # extra RBL load, as XMLOAD in spice/kensel_replica.spice
 LOAD_W, LOAD_L, LOAD_NF = 3.5, 1.0, 2
