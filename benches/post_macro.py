@@ -21,10 +21,10 @@ def check_clock(table, cycles, vdd):
             raise WaveError(f"clock edge {n} at {seen / NS:.3f} ns, planned {planned / NS:.3f} ns")
 
 
-def count_errors(table, cycles, vdd):
+def count_errors(table, cycles, vdd, memory=None):
     """Every bit of Q that is not within 20% of VDD of the last word read, before each edge."""
     errors = 0
-    for edge, word in stimulus.expected_outputs(cycles):
+    for edge, word in stimulus.expected_outputs(cycles, memory):
         t = stimulus.sample_ns(edge) * NS
         for bit in range(stimulus.BITS):
             level = table.at(f"v(q{bit})", t)

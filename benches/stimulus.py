@@ -101,6 +101,9 @@ def macro_pattern():
     walking_words = [3, 17, 38, 52, 7, 25, 42, 63]
     for address, value in zip(walking_words, walking):
         cycles.append(write(address, value))
+
+    # CE low straight after a write, WE high with the inverse word: read back below
+    cycles.append(idle(walking_words[-1], ALL_ONES ^ walking[-1]))
     for address in walking_words:
         cycles.append(read(address))
     cycles.append(idle())
@@ -242,6 +245,17 @@ def words_array(words):
         for bit in range(BITS):
             array[word_row(address)][cell_column(address, bit)] = (word >> bit) & 1
     return array
+
+
+# dead row: the array holds 0 everywhere, so a read that misses its row would show 0000
+DEAD_ROW = 5
+DEAD_ROW_READS = (4 * 10 + 1, 4 * DEAD_ROW + 2)
+DEAD_WORD = ALL_ONES
+
+
+def dead_row_pattern():
+    """A good read of 0000, then a read of the dead row, whose Q must show DEAD_WORD."""
+    return [read(address) for address in DEAD_ROW_READS]
 
 
 # timing
@@ -394,6 +408,7 @@ def stimulus_files():
         "model": sources(model_pattern(), ramp=False),
         "decode": sources(decode_pattern(), ramp=False),
         "model_array": ["VDD vdd 0 {vdd}"] + array_conditions(model_array(), "", MODEL_COLUMNS),
+        "dead_row": sources(dead_row_pattern(), ramp=False) + array_conditions(uniform_array(0)),
         "model_access": (sources(access_reads(), ramp=False)
                          + array_conditions(words_array(ACCESS_WORDS))),
     }

@@ -5,9 +5,13 @@
 // an input that moves inside the window counts as unknown for that edge. A change of CLK
 // that may be a rising edge (0 to X or Z, X or Z to 1) makes Q and every word that may be
 // written unknown when CE may be high; 1 to X or Z and X or Z to 0 cannot rise and do nothing.
+// A read of a row whose word line never rises shows DEAD_WORD from BACKUP_NS after the
+// falling edge, when the output latch's backup opens; no row of a good macro is dead.
 module kensel_macro #(
   parameter real ACCESS_NS = 3.06,
   parameter real OUTPUT_HOLD_NS = 2.5,
+  parameter real BACKUP_NS = 0.5,
+  parameter logic [3:0] DEAD_WORD = 4'b1111,
   parameter real SETUP_NS = 1.0,
   parameter real HOLD_NS = 0.1,
   parameter real READ_PJ = 5.0,
@@ -24,6 +28,7 @@ module kensel_macro #(
 );
 
   logic [3:0] memory [0:63];
+  logic [15:0] dead_rows = '0;
 
   int  reads = 0;
   int  writes = 0;
@@ -42,6 +47,7 @@ module kensel_macro #(
   logic [3:0] before_edge [0:63];
   int         read_token = 0;
   int         access_token = 0;
+  int         backup_token = -1;
   logic [3:0] read_word;
 
   // last change of each input; time 0 counts as one
@@ -75,16 +81,23 @@ module kensel_macro #(
   // later event has replaced, since that event cannot bring the old word back; only the last
   // read's word reaches Q. The delayed assignments keep their values, which a fork in an
   // automatic task does not in Icarus: its frame is reused by the next call.
-  task automatic schedule_read(input logic [3:0] word);
+  task automatic schedule_read(input logic [3:0] word, input bit dead);
     read_token++;
-    read_word = word;
+    read_word = dead ? DEAD_WORD : word;
     Q <= #(OUTPUT_HOLD_NS) 4'bx;
-    access_token <= #(ACCESS_NS > OUTPUT_HOLD_NS ? ACCESS_NS : OUTPUT_HOLD_NS) read_token;
+    if (dead)
+      backup_token = read_token;
+    else
+      access_token <= #(ACCESS_NS > OUTPUT_HOLD_NS ? ACCESS_NS : OUTPUT_HOLD_NS) read_token;
   endtask
 
   always @(access_token)
     if (access_token == read_token)
       Q = read_word;
+
+  always @(negedge CLK)
+    if (backup_token == read_token)
+      access_token <= #(BACKUP_NS) read_token;
 
   // One cycle on the array as it stood before the edge; run again with more unknown
   // inputs when one of them moves inside the hold window. After an unknown clock edge a
@@ -103,7 +116,8 @@ module kensel_macro #(
           memory[word] = !cycle_clock ? 4'bx
                        : certain && cycle_we === 1'b1 ? cycle_d : merge(memory[word], cycle_d);
     if (cycle_we !== 1'b1 || !cycle_clock)
-      schedule_read(certain && cycle_we === 1'b0 ? memory[cycle_a] : 4'bx);
+      schedule_read(certain && cycle_we === 1'b0 ? memory[cycle_a] : 4'bx,
+                    certain && cycle_we === 1'b0 && dead_rows[cycle_a[5:2]]);
   endtask
 
   // setup: an input that moved less than SETUP_NS before the edge is unknown

@@ -11,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
+import dead_row  # noqa: E402
 import decode  # noqa: E402
 import post_access  # noqa: E402
 import post_coldrv  # noqa: E402
@@ -327,6 +328,53 @@ class DecodeTest(unittest.TestCase):
                                     env=environment, capture_output=True, text=True)
             self.assertNotEqual(result.returncode, 0)
             self.assertNotIn(" = ", result.stdout)
+
+
+class DeadRowTest(unittest.TestCase):
+    cycles = stimulus.dead_row_pattern()
+
+    def judge(self, dead_points=None, first=0.0):
+        """Q shows 0000 from the start and, in the dead row's read, rises 0.5 ns after the
+        falling clock edge; dead_points replaces one bit's points there."""
+        fall = stimulus.edge_ns(1) + 10.0
+        signals = {"v(clk)": clock(len(self.cycles))}
+        for bit in range(4):
+            signals[f"v(q{bit})"] = [(0.0, first), (fall + 0.45, VDD)]
+        if dead_points is not None:
+            signals["v(q2)"] = dead_points
+        errors, backup = dead_row.judge(table(stimulus.stop_ns(self.cycles, 0.5), signals), self.cycles, VDD)
+        return errors, round(backup / NS, 2)
+
+    def test_the_fixed_word_on_time(self):
+        self.assertEqual(self.judge(), (0, 0.5))
+
+    def test_a_bit_that_stays_at_the_old_word_counts_twice(self):
+        # wrong before the next edge, and no crossing
+        self.assertEqual(self.judge([(0.0, 0.0)])[0], 2)
+
+    def test_a_bit_that_crosses_three_times_counts(self):
+        fall = stimulus.edge_ns(1) + 10.0
+        self.assertEqual(self.judge([(0.0, 0.0), (fall + 0.3, VDD), (fall + 0.8, 0.0), (fall + 1.2, VDD)])[0], 2)
+
+    def test_a_dead_read_that_moves_no_bit_fails(self):
+        with self.assertRaises(WaveError):
+            self.judge(first=VDD)
+
+    def test_the_copy_holds_the_dead_row_low(self):
+        with tempfile.TemporaryDirectory() as folder:
+            text = dead_row.dead_macro(Path(folder)).read_text()
+        dead = f"WL{stimulus.DEAD_ROW}"
+        self.assertTrue(text.startswith("* Deliberate test fault"))
+        decoder = [line for line in text.splitlines() if line.startswith("XROWDEC ")]
+        self.assertEqual(len(decoder), 1)
+        self.assertIn(f"{dead}_OPEN", decoder[0].split())
+        self.assertNotIn(dead, decoder[0].split())
+        self.assertIn(f"VDEAD {dead} VSS 0", text)
+        self.assertNotIn(".include", text.lower())
+
+    def test_the_model_shows_the_word_of_the_run(self):
+        model = (ROOT / "model" / "kensel_macro.sv").read_text()
+        self.assertIn(f"parameter logic [3:0] DEAD_WORD = 4'b{stimulus.DEAD_WORD:04b},", model)
 
 
 class ColdrvTest(unittest.TestCase):

@@ -97,6 +97,9 @@ module march_tb;
       expect_address = 6'd12; expect_bit = 2'd3;
     end else if (fault == "address") begin
       expect_address = 6'd17; expect_bit = 2'd0;
+    end else if (fault == "dead_row") begin
+      // row 5 in a patched copy of the model; its first word read against 0000
+      expect_address = 6'd20; expect_bit = 2'd0;
     end else begin
       $display("unknown fault %s", fault);
       $finish(1);

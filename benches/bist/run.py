@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """The bist bench: kensel_bist and the macro model in Icarus.
 
-Runs March C- on a good array and on each planted array fault, the model's timing cases,
-and the controller's reset test, in $SIGNOFF_DIR. Prints `failures` (failed expectations
+Runs March C- on a good array, on each planted array fault and on a copy of the model with
+a dead row (benches/bist/dead_row.patch), the model's timing cases, and the controller's
+reset test, in $SIGNOFF_DIR. Prints `failures` (failed expectations
 of the first two) and `unknown_outputs` (unknown controller outputs in the reset test).
 Exits non-zero when a compile or a simulation fails or a result is missing.
 """
@@ -18,6 +19,7 @@ MODEL = ROOT / "model" / "kensel_macro.sv"
 CONTROLLER = ROOT / "rtl" / "kensel_bist.sv"
 BENCHES = ROOT / "benches" / "bist"
 HARNESS = BENCHES / "harness.sv"
+DEAD_ROW_PATCH = BENCHES / "dead_row.patch"
 
 FAULTS = ["none", "stuck_at_0", "stuck_at_1", "transition", "coupling_inversion",
           "coupling_idempotent", "address"]
@@ -58,6 +60,17 @@ def simulate(work, image, name, arguments=()):
     return output
 
 
+def dead_row_model(work):
+    """A copy of the model with the dead row of DEAD_ROW_PATCH."""
+    copy = work / "dead_row" / "model" / "kensel_macro.sv"
+    copy.parent.mkdir(parents=True, exist_ok=True)
+    copy.write_text(MODEL.read_text())
+    run(["patch", "-p1", "-d", copy.parent.parent, "-i", DEAD_ROW_PATCH], work / "dead_row_patch.log")
+    if copy.read_text() == MODEL.read_text():
+        raise BenchError(f"{DEAD_ROW_PATCH} changed nothing")
+    return copy
+
+
 def result(output, name, figure):
     found = re.findall(rf"^result {figure}=(\d+)$", output, re.MULTILINE)
     if len(found) != 1:
@@ -74,11 +87,16 @@ def main():
     march = compile_bench(work, "march", [BENCHES / "march_tb.sv", HARNESS, MODEL, CONTROLLER])
     timing = compile_bench(work, "timing", [BENCHES / "timing_tb.sv", MODEL])
     reset = compile_bench(work, "reset", [BENCHES / "reset_tb.sv", HARNESS, MODEL, CONTROLLER])
+    dead = compile_bench(work, "march_dead_row", [BENCHES / "march_tb.sv", HARNESS, dead_row_model(work),
+                                                  CONTROLLER])
 
     failures = 0
     for fault in FAULTS:
         name = f"march_{fault}"
         failures += result(simulate(work, march, name, [f"+fault={fault}"]), name, "failures")
+
+    failures += result(simulate(work, dead, "march_dead_row", ["+fault=dead_row"]), "march_dead_row",
+                       "failures")
 
     output = simulate(work, timing, "timing")
     failures += result(output, "timing", "failures")

@@ -3,6 +3,7 @@
 XMACRO clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3 vdd 0 kensel_macro
 VQLOAD vdd vload 0
 
+* chain run; the dead-row bench puts its own analysis here
 .options klu bypass=1
 .tran 0.1n 140.5n
 
