@@ -10,7 +10,9 @@ VLOAD vload 0 {vdd}
 .include benches/q_loads.inc
 
 .options klu bypass=1
-.tran 0.2n 340.5n
+* uic: the preset cells are the start; the operating point of the whole macro took 300 s
+* and moved the power by 0.06%.
+.tran 0.2n 340.5n uic
 
 .control
 save i(vdd) v(clk)

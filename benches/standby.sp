@@ -14,8 +14,9 @@ VLOAD vload 0 {vdd}
 * the idle supply current at these steps.
 .options klu bypass=1 method=gear reltol=2e-3 vntol=1e-5 abstol=1e-11 trtol=20
 * A maximum step of one 100 ns window, in place of the 1 ns step, lets the stops run in
-* long steps.
-.tran 1n 10640.0n 0 100n
+* long steps. uic: the preset cells are the start; the two operating points took 3 of the
+* run's 5 minutes at ff and moved the current by 0.5%.
+.tran 1n 10640.0n 0 100n uic
 
 .control
 save i(vdd) v(clk)
