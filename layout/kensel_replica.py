@@ -19,8 +19,10 @@ OUT = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build/layout/kensel_repl
 
 
 def replica_cell(layout):
-    """The data cell unchanged, with Q strapped to its VSS edge on local interconnect."""
-    bit, marks = bitcell(layout)
+    """The data cell unchanged, with Q strapped to its VSS edge on local interconnect; the
+    cell of a column already drawn in layout is taken as it is."""
+    bit, marks = bitcell(db.Layout())
+    bit = layout.cell("kensel_bitcell") or bitcell(layout)[0]
     cell = layout.create_cell("kensel_replica_cell")
     cell.insert(db.DCellInstArray(bit.cell_index(), db.DTrans()))
     q_x, q_y, _ = marks["Q"]
@@ -28,9 +30,8 @@ def replica_cell(layout):
     return cell, {"QB": marks["QB"], "X": marks["X"]}
 
 
-def main():
-    layout = db.Layout()
-    layout.dbu = 0.001
+def replica(layout):
+    """The replica as cell kensel_replica of layout."""
     top = layout.create_cell("kensel_replica")
     cell, marks = replica_cell(layout)
     d = Drawing(layout, top)
@@ -58,7 +59,13 @@ def main():
     for line, x in PORT_LINES.items():
         d.box(MET2, x - TRACK_W / 2, bottom, x + TRACK_W / 2, -0.6)
         d.label(MET2, "RDONE" if line == "SO" else line, x, base + 0.2)
+    return top
 
+
+def main():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    replica(layout)
     OUT.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(OUT))
 

@@ -26,6 +26,16 @@ class GeneratedTest(unittest.TestCase):
     def test_macro_netlist(self):
         self.assertEqual((ROOT / "spice" / "kensel_macro.spice").read_text(), make_macro.macro())
 
+    def test_core_netlist(self):
+        self.assertEqual((ROOT / "spice" / "kensel_core.spice").read_text(), make_macro.core())
+
+    def test_the_core_is_the_macro_less_its_control(self):
+        def instances(text):
+            return {line for line in text.splitlines() if line.startswith("X")}
+        macro, core = instances(make_macro.macro()), instances(make_macro.core())
+        self.assertEqual(macro - core, {line for line in macro if line.startswith("XCTRL ")})
+        self.assertLessEqual(core, macro)
+
     def test_stimulus(self):
         for name, text in stimulus.stimulus_files().items():
             with self.subTest(name=name):
