@@ -58,7 +58,8 @@ CWL15 wl15 0 {cwl_row}
 
 * chain run; model.py puts its own analysis here for the leakage run
 .options klu bypass=1
-.tran 0.1n 180n
+* uic: the preset cells are the start, in place of an operating point
+.tran 0.1n 180n uic
 
 .control
 save wlen wl5 wl9 rdone vdd vrowdec#branch vcoldrv#branch vreplica#branch varray#branch so0 so1 so2 so3 so4 so5 so6 so7

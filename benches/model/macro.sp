@@ -5,7 +5,8 @@ VQLOAD vdd vload 0
 
 * chain run; the dead-row bench puts its own analysis here
 .options klu bypass=1
-.tran 0.1n 140.5n
+* uic: the preset cells are the start, in place of an operating point
+.tran 0.1n 140.5n uic
 
 .control
 save v(clk) v(q0) v(q1) v(q2) v(q3)
