@@ -96,18 +96,26 @@ def macro_pattern():
     # write 1, then read another row of the same columns
     cycles += [write(14, ALL_ONES), read(30), read(14)]
 
-    # one bit against the other three, so swapped or shorted data bits show
-    walking = [0b0001, 0b0010, 0b0100, 0b1000, 0b1110, 0b1101, 0b1011, 0b0111]
-    walking_words = [3, 17, 38, 52, 7, 25, 42, 63]
-    for address, value in zip(walking_words, walking):
-        cycles.append(write(address, value))
-
-    # CE low straight after a write, WE high with the inverse word: read back below
-    cycles.append(idle(walking_words[-1], ALL_ONES ^ walking[-1]))
-    for address in walking_words:
-        cycles.append(read(address))
+    cycles += walking_pattern()
     cycles.append(idle())
     return cycles
+
+
+# one bit against the other three, so swapped or shorted data bits show; the words reach
+# every word position and every row group
+WALKING_WORDS = (3, 17, 38, 52, 7, 25, 42, 63)
+WALKING_VALUES = (0b0001, 0b0010, 0b0100, 0b1000, 0b1110, 0b1101, 0b1011, 0b0111)
+
+
+def walking_pattern():
+    cycles = [write(address, value) for address, value in zip(WALKING_WORDS, WALKING_VALUES)]
+    # CE low straight after a write, WE high with the inverse word: read back below
+    cycles.append(idle(WALKING_WORDS[-1], ALL_ONES ^ WALKING_VALUES[-1]))
+    return cycles + [read(address) for address in WALKING_WORDS]
+
+
+def core_pattern():
+    return [idle(), idle(), *walking_pattern(), idle()]
 
 
 def access_pattern():
@@ -408,6 +416,7 @@ def stimulus_files():
         "model": sources(model_pattern(), ramp=False),
         "decode": sources(decode_pattern(), ramp=False),
         "model_array": ["VDD vdd 0 {vdd}"] + array_conditions(model_array(), "", MODEL_COLUMNS),
+        "core": sources(core_pattern()),
         "dead_row": sources(dead_row_pattern(), ramp=False) + array_conditions(uniform_array(0)),
         "model_access": (sources(access_reads(), ramp=False)
                          + array_conditions(words_array(ACCESS_WORDS))),
