@@ -55,20 +55,6 @@ XROW13 PLENB1 PHSUPPLY3 PHB3 WL13 VDD VSS kensel_rowdec_row
 XROW14 PLENB2 PHSUPPLY3 PHB3 WL14 VDD VSS kensel_rowdec_row
 XROW15 PLENB3 PHSUPPLY3 PHB3 WL15 VDD VSS kensel_rowdec_row
 
-* wire along the 16 rows
-CPLENB0 PLENB0 VSS 6f
-CPLENB1 PLENB1 VSS 6f
-CPLENB2 PLENB2 VSS 6f
-CPLENB3 PLENB3 VSS 6f
-CPHB0 PHB0 VSS 6f
-CPHB1 PHB1 VSS 6f
-CPHB2 PHB2 VSS 6f
-CPHB3 PHB3 VSS 6f
-CPHSUPPLY0 PHSUPPLY0 VSS 6f
-CPHSUPPLY1 PHSUPPLY1 VSS 6f
-CPHSUPPLY2 PHSUPPLY2 VSS 6f
-CPHSUPPLY3 PHSUPPLY3 VSS 6f
-
 .ends kensel_rowdec
 
 .subckt kensel_rowdec_addrinv A Y VDD VSS
