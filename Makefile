@@ -14,7 +14,7 @@ JOBS ?= $(shell awk -v cores=$$(nproc) -v peak=$(RUN_PEAK_KB) '/MemTotal/ { tota
 	/MemAvailable/ { available = $$2 } END { jobs = int((available - total / 5) / peak); \
 	if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
-DRAWN := kensel_column kensel_replica kensel_coldrv
+DRAWN := kensel_column kensel_replica kensel_coldrv kensel_rowdec kensel_readmux
 CROSSINGS := ss_cold,ff_hot_low,ff_cold_high
 CROSSING_BENCHES := ctrl rowdec readmux coldrv wm snm replica droop access decode
 WIRING_BENCHES := snm replica droop access
@@ -33,10 +33,17 @@ LAYOUTS := $(wildcard layout/kensel_*.py)
 layout:
 	@for script in $(LAYOUTS); do echo "$(PYTHON_EXE) $$script"; $(PYTHON_EXE) $$script || exit 1; done
 
+# picture widths in pixels; the core and the mux are wide
+PNG_WIDTH_kensel_core := 720
+PNG_WIDTH_kensel_readmux := 480
+
 layout-png: layout
 	@for script in $(LAYOUTS); do block=$$(basename $$script .py); \
-		echo "klayout -zz -r tools/layout_png.py -rd gds=build/layout/$$block.gds -rd png=doc/$$block.png"; \
-		klayout -zz -r tools/layout_png.py -rd gds=build/layout/$$block.gds -rd png=doc/$$block.png || exit 1; \
+		width=$$(case $$block in kensel_core) echo $(PNG_WIDTH_kensel_core);; \
+			kensel_readmux) echo $(PNG_WIDTH_kensel_readmux);; *) echo 240;; esac); \
+		echo "klayout -zz -r tools/layout_png.py -rd gds=build/layout/$$block.gds -rd png=doc/$$block.png -rd width=$$width"; \
+		klayout -zz -r tools/layout_png.py -rd gds=build/layout/$$block.gds -rd png=doc/$$block.png \
+			-rd width=$$width || exit 1; \
 	done
 
 # the datasheet plots in doc/, from the run folders of signoff run, or of the folders in PLOT_RUNS

@@ -17,7 +17,7 @@ VLOAD vload 0 pwl(0 0 20.0n {vdd})
 
 * the macro bench's tolerances
 .options klu bypass=1 method=gear reltol=2e-3 vntol=1e-5 abstol=1e-11 trtol=20
-.tran 1n 440.5n
+.tran 1n 400.5n
 
 .control
 save v(clk) v(q0) v(q1) v(q2) v(q3)

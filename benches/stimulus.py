@@ -115,7 +115,7 @@ def walking_pattern():
 
 
 def core_pattern():
-    return [idle(), idle(), *walking_pattern(), idle()]
+    return [idle(), *walking_pattern()]
 
 
 def access_pattern():

@@ -137,7 +137,8 @@ class PatternTest(unittest.TestCase):
         deck = (ROOT / "benches" / "standby.sp").read_text().splitlines()
         tran = [line.split() for line in deck if line.lower().startswith(".tran")]
         self.assertEqual(len(tran), 1)
-        _, _, stop, _, maximum = tran[0]
+        _, _, stop, _, maximum, *start = tran[0]
+        self.assertEqual(start, ["uic"])
         self.assertEqual(stop, f"{stimulus.stop_ns(stimulus.standby_pattern()):.1f}n")
         window_ns = (stimulus.STANDBY_STOP - stimulus.STANDBY_SETTLE) * stimulus.PERIOD_NS
         self.assertLessEqual(float(maximum.rstrip("n")), window_ns)

@@ -15,6 +15,7 @@ import dead_row  # noqa: E402
 import decode  # noqa: E402
 import post_access  # noqa: E402
 import post_coldrv  # noqa: E402
+import post_core  # noqa: E402
 import post_droop  # noqa: E402
 import post_macro  # noqa: E402
 import post_power  # noqa: E402
@@ -375,6 +376,42 @@ class DeadRowTest(unittest.TestCase):
     def test_the_model_shows_the_word_of_the_run(self):
         model = (ROOT / "model" / "kensel_macro.sv").read_text()
         self.assertIn(f"parameter logic [3:0] DEAD_WORD = 4'b{stimulus.DEAD_WORD:04b},", model)
+
+
+class CoreTest(unittest.TestCase):
+    cycles = stimulus.core_pattern()
+
+    def figures(self, wrong_bit=None):
+        """Each read's word on Q 2.5 ns after its edge; wrong_bit flips one bit of the last read."""
+        signals = {"v(clk)": clock(len(self.cycles))}
+        memory = {}
+        for bit in range(4):
+            signals[f"v(q{bit})"] = [(0.0, 0.0)]
+        for n, cycle in enumerate(self.cycles):
+            if cycle.enable and cycle.write:
+                memory[cycle.address] = cycle.data
+            elif cycle.enable:
+                word = memory[cycle.address]
+                if wrong_bit is not None and n == len(self.cycles) - 1:
+                    word ^= 1 << wrong_bit
+                for bit in range(4):
+                    signals[f"v(q{bit})"].append((stimulus.edge_ns(n) + 2.45, VDD * ((word >> bit) & 1)))
+        return post_core.compute(table(stimulus.stop_ns(self.cycles, 0.5), signals), VDD)
+
+    def test_pattern_reaches_every_bit_position_and_group(self):
+        writes = [c for c in self.cycles if c.enable and c.write]
+        self.assertEqual({stimulus.word_position(c.address) for c in writes}, {0, 1, 2, 3})
+        self.assertEqual({stimulus.word_row(c.address) // 4 for c in writes}, {0, 1, 2, 3})
+        for bit in range(4):
+            self.assertEqual({(c.data >> bit) & 1 for c in writes}, {0, 1})
+
+    def test_clean_reads(self):
+        figures = self.figures()
+        self.assertEqual(figures["errors"], 0)
+        self.assertAlmostEqual(figures["t_access_ns"], 2.5, delta=0.06)
+
+    def test_a_wrong_bit_counts_and_drops_the_access(self):
+        self.assertEqual(self.figures(wrong_bit=2), {"errors": 1})
 
 
 class ColdrvTest(unittest.TestCase):

@@ -163,3 +163,29 @@ Not fixed: `macro` holds every drawn block extracted, and the ledger stays open 
 The first `.ci/run` of this read path ended SIGNOFF FAIL: ngspice of `macro` at ff exited with code -9, 20 s in, and the five rows that it feeds gave no value. `make test` sizes its parallel runs from the memory available when it starts, at 2.9 GB a run, and four more runs of about 3 GB each (the crossings and a plot run) were started beside it on the same machine, so the kernel ended one.
 
 Fix: none in the project. The CI run was repeated with nothing else running; a machine shared with other simulations needs `JOBS` set by hand.
+
+## A row whose word line never rises left Q at the last word read
+
+Self-timing hid a dead row. `RLAT` waited for `RDONE`, and the replica trips only under a `WL` that rises, so a read of a row whose `WL` stays low (an open row driver, a missing via) opened no latch and left `Q` at the word of the read before. Every read of a March element expects the same word, so March C- found such a row only where it held an element's first word.
+
+Fix: `RLATB` gains a second term, `CKB` and `WLEN_DELAY`, beside `RDONE` and `WLEN`: a read whose `RDONE` has not come opens the latch at the falling edge and closes it when `WLEN_DELAY` falls, and `PREB` now waits two more stages, so the precharge moves no `RBL` while the backup is open. `Q` then shows 1111, the sense outputs of bit lines that nothing discharged. The `dead_row` bench holds one row's `WL` at `VSS` in a copy of the macro and reads 0000 elsewhere and then the dead row; the model shows the same word, and the self-test finds the row at its first word.
+
+## Preset benches spent most of their time in the operating point
+
+A bench that presets the array with `.ic` (power, standby, the model's array and transistor-access runs, and the first cut of `dead_row`) made ngspice solve a DC operating point of the whole macro first. In `dead_row` at tt that took 300 of 354 s: 185 Newton iterations under gmin stepping, each of them about a hundred times as costly as a transient one. The transient after it took 35 s.
+
+Fix: those runs start with `uic` from the preset cells and the supply at its level. The figures moved by 0.06% (power), 0.5% (standby at ff) and 0.04% (the model's transistor access); `dead_row` gave the same figures, and each run is three to eight minutes shorter.
+
+## The read mux tile's first layouts
+
+The first floorplan put the latch between columns 1 and 2 and the keeper and `Q` driver right of column 3, which gave `STORE` 5.5 fF of wire and an `RLAT` to `Q` delay 42% over the schematic's. One cluster of latch, keeper and `Q` driver with `STORE` alone on the middle track brought `STORE` to 2.6 fF and the delay to 17% over. Along the way: p diffusion 0.155 um from the tile edge broke Magic's well enclosure; a poly contact 0.19 um from p diffusion broke its implant spacing; via pads sat 0.125 um from the `VSS` rail; and one pair of taps broke the 15 um latch-up rule. Each was moved or doubled.
+
+## The row decoder's first layouts
+
+Each `PLENB` first carried about 20 fF of drawn wire against the schematic's 6 fF estimate (the row gate bar and its straps facing the mirrored row's, tracks 0.42 um apart and a run beside `WLEN`), which put the `WL` rise 20.1% over the schematic's. A narrow gate bar joined on local interconnect, short straps and tracks moved off `WLEN` brought it to 16%. LVS found a pull-down rail that stopped short of the holding nfet, an enable pull-down drawn as two halves with their middles apart, and supply pfets with no contacts under their rail; each was joined or contacted.
+
+## The decode lead fell with the drawn decoder
+
+With the decoder extracted, the old group's `PHSUPPLY` and `PHB` carry 12 to 15 fF of drawn wire against the schematic's 6 fF, and the old group's supply empties later: `decode_lead` fell from 0.24 to 0.12 ns at ff, still over its 0.1 ns row at the five corners, and to 0.083 ns at ff, 1.98 V, -40 C, a crossing outside CI. Three attempts did not bring the crossing back over 0.1 ns. The supply pull-down widened from 2 to 3 um and to 2.5 um in the drawn decoder broke DRC, since its gate contacts then meet the supply pfet's `PHB` bar and the rails around them, and was drawn back. Wider outputs on the row address flip-flops (3 and 6 um) loaded their slave nodes and made the lead worse, 0.073 ns, and were taken back. The word-line glitch that the lead guards against stays at 16 mV there, a tenth of its 162 mV row.
+
+Not fixed: the crossing is written down in `doc/crossings.md` and the README with its figure.
