@@ -129,7 +129,7 @@ March C- with these backgrounds finds the fault classes marked yes below. The la
 | Stuck-at 0 or 1 | yes | every cell is read holding 0 and holding 1 | word 37 bit 2 at 0, word 10 bit 1 at 1 |
 | Transition, rising or falling | yes | every cell is written from 0 to 1 and from 1 to 0, and read before its next write | rising only: word 50 bit 3 cannot rise |
 | Address decoder: one address reaching two words, or two addresses one word | yes | each element reads what the element before wrote, in both address orders, so a write that lands in a second word is read back wrong | a write of word 33 also writes word 17 |
-| Address decoder: a row whose word line never rises | no, unless it holds the first word of an element | the row's replica cell never trips `RDONE`, so `Q` holds the last word read, which every read of an element expects too | not planted |
+| Address decoder: a row whose word line never rises | yes | the row's replica cell never trips `RDONE`, so the output latch's backup opens at the falling edge and `Q` shows 1111, the sense outputs of bit lines that nothing discharged, which every r0 read finds | row 5 dead in a patched copy of the model (`benches/bist/dead_row.patch`), found at word 20 bit 0; on transistors, the `dead_row` bench |
 | Inversion coupling between words | yes, unlinked | the aggressor rises and falls in both address orders, with the victim read before and after | a rise of word 20 bit 0 inverts word 5 bit 0 |
 | Idempotent coupling between words | yes, unlinked | as for inversion coupling | a rise of word 40 bit 3 sets word 12 bit 3, which only down(r0,w1) finds |
 | State coupling between words | yes | every two words are read while they hold equal and opposite values | not planted |
