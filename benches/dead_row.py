@@ -87,7 +87,8 @@ def compute():
     extra = [f".include {dead_macro(folder)}", f".include {ROOT / 'tests/cases/dead_row.inc'}",
              f".include {ROOT / 'benches/q_loads.inc'}"]
     model.simulate("dead_row", "macro.sp", extra, folder, model.environment("SIGNOFF_HEADER"),
-                   model.environment("SIGNOFF_NETLIST"), analysis(stimulus.stop_ns(cycles, 0.5)))
+                   model.environment("SIGNOFF_NETLIST"), analysis(stimulus.stop_ns(cycles, 0.5)),
+                   title="* Kensel dead-row bench: the macro with one row's WL held at VSS")
     table = waves.read_table(folder / "dead_row.txt")
     errors, backup = judge(table, cycles, vdd)
     return {"errors": errors, "backup_q_ns": backup / NS}

@@ -96,12 +96,14 @@ def leakage_analysis(supplies, table):
             f"wrdata {table} {branches}", ".endc", ".end"]
 
 
-def simulate(name, deck, extra, folder, header, netlist, analysis=None):
+def simulate(name, deck, extra, folder, header, netlist, analysis=None, title=None):
     """Writes folder/name.sp as deck with the kit, the cells and extra lines after its title.
 
-    With analysis, those lines replace the deck's own from its chain-run mark on.
+    With analysis, those lines replace the deck's own from its chain-run mark on; title
+    replaces the deck's own.
     """
-    title, *body = (DECKS / deck).read_text().splitlines()
+    own_title, *body = (DECKS / deck).read_text().splitlines()
+    title = title or own_title
     if analysis is not None:
         marks = [i for i, line in enumerate(body) if line.startswith(ANALYSIS_MARK)]
         if len(marks) != 1:

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Wrong bits and the read access of the core bench, from core.txt."""
+"""Wrong bits, extra Q crossings and the read access of the core bench, from core.txt."""
 
 import post_access
 import post_macro
@@ -17,7 +17,8 @@ def compute(table=None, vdd=None):
     errors = post_macro.count_errors(table, cycles, vdd)
     if errors:
         return {"errors": errors}
-    return {"errors": errors, "t_access_ns": max(post_access.access_times(table, cycles, vdd)) / NS}
+    return {"errors": errors, "q_pulses": post_macro.q_pulses(table, cycles, vdd),
+            "t_access_ns": max(post_access.access_times(table, cycles, vdd)) / NS}
 
 
 if __name__ == "__main__":

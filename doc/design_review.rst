@@ -362,4 +362,69 @@ before any of it was built.
      - minor
      - ``VSS`` straps land at the column ends and in the tile rows. The driver tile carries
        ``VSS`` through on the same track.
-     - DRC of ``kensel_coldrv_pair`` (run G); the drawn core's DRC once it is drawn.
+     - DRC of ``kensel_coldrv_pair`` (run G) and of ``kensel_core``, whose straps land under
+       the read muxes (run H).
+
+Cases for the decoder, the read muxes and the core
+--------------------------------------------------
+
+Reading the landed read path showed a hazard that no row measured, a read of a row whose
+word line never rises. The plan for it, for the drawn decoder, read muxes and core, and for
+the CPU ledger was reviewed before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 33
+     - A read of a row whose ``WL`` never rises never trips the replica, so ``RLAT`` never
+       opens and ``Q`` keeps the last word read. March C- finds such a row only where it
+       holds an element's first word.
+     - serious
+     - ``RLATB`` gains a backup term, ``RDEN`` and ``CKB`` and ``WLEN_DELAY``: a read whose
+       ``RDONE`` has not come opens the latch at the falling edge and closes it when
+       ``WLEN_DELAY`` falls; ``PREB`` waits for ``RLAT`` to fall, so no ``RBL`` moves
+       while the latch is open. ``Q`` shows 1111.
+     - Own rows ``dead_row`` at the five corners and ``dead_row_cold`` at ff, -40 C
+       (run H); the ``bist`` bench's dead row in a patched copy of the model, found at
+       word 20 bit 0 (run H); the datasheet's fault table.
+   * - 34
+     - Moving the single-bit and mixed words from ``macro`` to ``access`` costs more than it
+       saves, since an ``access`` cycle costs about 17 s against 6.8 s.
+     - serious
+     - The words stay in ``macro``. With the decoder and the muxes extracted a ``macro``
+       cycle takes 2.5% more CPU (run P18), but the ledger is over without them, so both
+       stay schematic in the macro's configuration and are judged drawn in their own
+       configurations and the core's.
+     - ``make times`` (run H); the README's timings.
+   * - 35
+     - A ``macro`` of only the checkerboard and its inverse drops the only transistor checks
+       that a disabled cycle writes nothing.
+     - serious
+     - ``macro`` keeps its whole pattern and gains a ``CE``-low cycle straight after a
+       write, with ``WE`` high and the inverse word, read back later.
+     - ``function`` at every corner, 197 cycles (run H).
+   * - 36
+     - A simulator setting accepted because ``access`` moves by 1% or less cannot tell
+       whether a coarser step still resolves a ``Q`` or ``VVSS`` pulse.
+     - moderate
+     - Each setting was judged on a 14-cycle ``macro`` probe with planted copies of the two
+       first-cut hazards (``RLAT`` on ``WLEN`` alone; ``WEN`` on ``CK``). Both plants are
+       flagged at the present settings (8 ``Q`` pulses; 1.87 V on an idle ``VVSS``). The
+       present settings move ``vvss_lead`` by 7% and ``wl_glitch`` by 18% against default
+       tolerances; a setting within 0.2% costs 15.3 s a cycle against 8.7 s. Not fixed:
+       the ledger cannot hold it, and the present settings stay.
+     - The probe runs (run P15), in the README with the ledger.
+   * - 37
+     - The backup latch is never exercised in a good array, so every CI figure passes if it
+       never opens, or if it closes after the precharge has moved ``RBL``.
+     - moderate
+     - A bench holds one row's ``WL`` at ``VSS`` in a copy of the macro that it writes
+       itself, and reads 0000 in another row and then the dead row.
+     - ``dead_row`` at every corner and at ff, -40 C (run H); the model's fixed word
+       equals the bench's, a unit test.

@@ -61,10 +61,11 @@ class Drawing:
         self.box(MET1, x - h - dx, y - h - dy, x + h + dx, y + h + dy)
         self.box(MET2, x - h - m2_dx, y - h - m2_dy, x + h + m2_dx, y + h + m2_dy)
 
-    def via2(self, x, y):
+    def via2(self, x, y, m2_dx=0.085, m2_dy=0.085):
         h = VIA2_CUT / 2
+        x, y = snap(x), snap(y)
         self.cut(VIA2, x, y, VIA2_CUT)
-        self.box(MET2, x - h - 0.085, y - h - 0.085, x + h + 0.085, y + h + 0.085)
+        self.box(MET2, x - h - m2_dx, y - h - m2_dy, x + h + m2_dx, y + h + m2_dy)
         self.box(MET3, x - h - 0.065, y - h - 0.065, x + h + 0.065, y + h + 0.065)
 
 

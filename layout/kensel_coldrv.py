@@ -16,7 +16,7 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from drawing import (  # noqa: E402
-    CUT, DIFF, LI, LICON, MCON, MET1, MET2, MET3, NPC, NSDM, NWELL, POLY, PSDM, TAP, VIA2, VIA2_CUT,
+    CUT, DIFF, LI, LICON, MCON, MET1, MET2, MET3, NPC, NSDM, NWELL, POLY, PSDM, TAP, VIA2_CUT,
     Drawing, snap)
 from kensel_column import CELL_W, PORT_LINES, TRACK_W, TRACKS, column  # noqa: E402
 
@@ -108,10 +108,7 @@ class Driver:
         self.d.via(x, y, dx=0.055, dy=0.085, m2_dx=0.055, m2_dy=0.085)
 
     def via2(self, x, y):
-        h = VIA2_CUT / 2
-        self.d.cut(VIA2, x, y, VIA2_CUT)
-        self.d.box(MET2, x - h - 0.04, y - h - 0.085, x + h + 0.04, y + h + 0.085)
-        self.d.box(MET3, x - h - 0.065, y - h - 0.065, x + h + 0.065, y + h + 0.065)
+        self.d.via2(x, y, m2_dx=0.04)
 
     def strip(self, group, top):
         """Draws a group from its first row at top; returns the y of its last diffusion edge."""

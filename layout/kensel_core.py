@@ -15,7 +15,7 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from drawing import MET2, MET3, VIA2, VIA2_CUT, Drawing, snap  # noqa: E402
+from drawing import MET2, MET3, Drawing, snap  # noqa: E402
 from kensel_coldrv import driver  # noqa: E402
 from kensel_column import CELL_W, PORT_LINES, TRACK_W, TRACKS, column  # noqa: E402
 from kensel_readmux import readmux  # noqa: E402
@@ -63,10 +63,7 @@ class Core:
 
     def via2(self, x, y):
         """A via from a narrow second-metal run to a third-metal line."""
-        h = VIA2_CUT / 2
-        self.d.cut(VIA2, x, y, VIA2_CUT)
-        self.d.box(MET2, x - h - 0.04, y - h - 0.085, x + h + 0.04, y + h + 0.085)
-        self.d.box(MET3, x - h - 0.065, y - h - 0.065, x + h + 0.065, y + h + 0.065)
+        self.d.via2(x, y, m2_dx=0.04)
 
     def riser(self, x, y1, y2, width=TRACK_W):
         self.d.box(MET2, x - width / 2, min(y1, y2), x + width / 2, max(y1, y2))

@@ -15,8 +15,8 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from drawing import (  # noqa: E402
-    CUT, DIFF, LI, LICON, MCON, MET1, MET2, MET3, NPC, NSDM, NWELL, POLY, PSDM, TAP, VIA, VIA2,
-    VIA2_CUT, VIA_CUT, Drawing, snap)
+    CUT, DIFF, LI, LICON, MCON, MET1, MET2, MET3, NPC, NSDM, NWELL, POLY, PSDM, TAP, VIA, VIA_CUT,
+    Drawing, snap)
 from kensel_coldrv import RISER_W, RISERS  # noqa: E402
 from kensel_column import CELL_W, PORT_LINES, TRACK_W, TRACKS  # noqa: E402
 
@@ -181,10 +181,7 @@ class Tile:
         self.d.box(MET2, x - h - 0.055, y - h - 0.085, x + h + 0.055, y + h + 0.085)
 
     def via2(self, x, y):
-        h = VIA2_CUT / 2
-        self.d.cut(VIA2, x, y, VIA2_CUT)
-        self.d.box(MET2, x - h - 0.04, y - h - 0.085, x + h + 0.04, y + h + 0.085)
-        self.d.box(MET3, x - h - 0.065, y - h - 0.065, x + h + 0.065, y + h + 0.065)
+        self.d.via2(x, y, m2_dx=0.04)
 
     def hop(self, x, track1, track2):
         """First metal straight down from one track to another."""

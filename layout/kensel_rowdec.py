@@ -14,8 +14,7 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from drawing import (  # noqa: E402
-    CUT, DIFF, LI, LICON, MCON, MET1, MET2, MET3, NPC, NSDM, NWELL, POLY, PSDM, TAP, VIA2, VIA2_CUT, Drawing,
-    snap)
+    CUT, DIFF, LI, LICON, MCON, MET1, MET2, MET3, NPC, NSDM, NWELL, POLY, PSDM, TAP, Drawing, snap)
 from kensel_column import CELL_H, ROWS, WL_RAIL  # noqa: E402
 
 OUT = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build/layout/kensel_rowdec.gds")
@@ -186,11 +185,7 @@ def via(d, x, y, tall=False):
 
 
 def via2(d, x, y):
-    h = VIA2_CUT / 2
-    x, y = snap(x), snap(y)
-    d.cut(VIA2, x, y, VIA2_CUT)
-    d.box(MET2, x - h - 0.04, y - h - 0.085, x + h + 0.04, y + h + 0.085)
-    d.box(MET3, x - h - 0.065, y - h - 0.065, x + h + 0.065, y + h + 0.065)
+    d.via2(x, y, m2_dx=0.04)
 
 
 def rail(d, y, x1, x2):

@@ -60,7 +60,7 @@ def probe_pattern():
 PLANTS = {
     "rlat": ("RLAT opened on WLEN alone, the RLATB gate's RDONE inputs tied to VDD",
              [("XMN_RLAT_DONE RLATB RDONE ", "XMN_RLAT_DONE RLATB VDD "),
-              ("XMP_RLAT_DONE RLATB RDONE ", "XMP_RLAT_DONE RLATB VDD ")]),
+              ("XMP_RLAT_DONE RLAT_PULL RDONE ", "XMP_RLAT_DONE RLAT_PULL VDD ")]),
     "wsel": ("DQ leading WSEL, the write window opened by CK in place of CLOCK_DELAYED",
              [("XWEN_N WRITE CLOCK_DELAYED ", "XWEN_N WRITE CK ")]),
 }

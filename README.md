@@ -2,7 +2,7 @@
 
 Kensel is a 256-bit synchronous SRAM macro for SKY130: 64 words of 4 bits in a 16 by 16 array of cross-point 8T cells, running at 50 MHz from 1.8 V, meant as the scratchpad beside a microcontroller's CPU. The four bits of a word sit four columns apart, so an upset of up to four adjacent cells hits each word at most once and stays correctable. The cross-point cell makes that interleaving possible: its write word lines run along the columns, so the cells of the selected row that are not written only see a read.
 
-Every transistor is an `nfet_01v8` or a `pfet_01v8` in hand-written SPICE, with junction areas. The bit column, the replica column and the column driver are drawn with `klayout.db` scripts and pass DRC and LVS, and every macro bench simulates sixteen extracted columns, the extracted replica and sixteen extracted drivers, 2,743 of the macro's 3,403 devices. The row decoder, the read muxes and the control are still schematic, with estimated wire loads.
+Every transistor is an `nfet_01v8` or a `pfet_01v8` in hand-written SPICE, with junction areas. Everything but the control is drawn with `klayout.db` scripts: the bit column, the replica column, the column driver, the row decoder and the read mux, each with DRC, LVS and a row of its own, and the core, which abuts them all and passes DRC and LVS as one cell, 2,999 of the macro's 3,413 devices. Every macro bench simulates sixteen extracted columns, the extracted replica and sixteen extracted drivers; the row decoder and the read muxes stay schematic there, without wire, since the CPU ledger has no room for them, and are judged drawn in their own configurations and in the core's. The control is still schematic, with estimated wire loads.
 
 For chip simulation there is an event-driven SystemVerilog model, `model/kensel_macro.sv`, whose read access and energies come from block runs at the same corner, and a March C- self-test controller, `rtl/kensel_bist.sv`, that runs on the model in Icarus and goes through the stock OpenROAD flow on sky130hd. The datasheet is `doc/datasheet.md`.
 
@@ -13,7 +13,7 @@ For chip simulation there is an event-driven SystemVerilog model, `model/kensel_
         |
  +-------------+ AQ[5:2], WLEN  +---------------+ WL[15:0]
  | kensel_ctrl |--------------->| kensel_rowdec |----------------------------+
- |             |                +---------------+                            |
+ |             |                +---------------+ (drawn)                    |
  | input flops |  WSEL[3:0] DQ[3:0] WWLEN WLEN                               v
  | clock, delay|---------------> 16 x kensel_coldrv ---> 16 x kensel_column
  | chain, write|                 (drawn)                 (drawn)
@@ -26,23 +26,26 @@ For chip simulation there is an event-driven SystemVerilog model, `model/kensel_
  |             |<------------------------------------------- RDONE  (drawn)
  |             |  CS[3:0] RLAT RLATB
  |             |----------------> 4 x kensel_readmux <--------- SO[15:0]
- +-------------+                        |
+ +-------------+                  (drawn)|
                                         v
                                      Q[3:0]
 ```
+
+Everything right of the control is drawn as one cell, `kensel_core`.
 
 | Block | Subcircuit | Devices | Job |
 |---|---|---|---|
 | Cell | `kensel_bitcell` | 8 | cross-point 8T cell |
 | Column | `kensel_column` | 134 | 16 cells, RBL precharge with half keeper, VVSS driver, sense stage; drawn |
 | Replica column | `kensel_replica` | 135 | 16 data cells with `Q` strapped to `VSS`, so that each discharges RBL under its WL, with the column's precharge, sense and VVSS driver and an extra RBL load; gives `RDONE`; drawn |
-| Row decoder | `kensel_rowdec` | 112 | NOR2 and NAND2 predecoders, a NAND2 with WLEN for each low line, a NOR2 row driver on a group supply |
+| Row decoder | `kensel_rowdec` | 112 | NOR2 and NAND2 predecoders, a NAND2 with WLEN for each low line, a NOR2 row driver on a group supply; drawn |
 | Column driver | `kensel_coldrv` | 29 | data-aware WWL, WWLB and VVSSB, RBL write pull-down; drawn |
-| Read mux | `kensel_readmux` | 36 | 4:1 mux of the sense outputs on the column select, output latch on `RLAT`, Q driver |
-| Control | `kensel_ctrl` | 404 | input flip-flops, clock buffer, delay chain, write window, WLEN, WWLEN, RLAT and PREB |
-| Top | `kensel_macro` | 3,403 | all of the above with the control and decoder wire loads |
+| Read mux | `kensel_readmux` | 36 | 4:1 mux of the sense outputs on the column select, output latch on `RLAT`, Q driver; drawn |
+| Control | `kensel_ctrl` | 414 | input flip-flops, clock buffer, delay chain, write window, WLEN, WWLEN, RLAT with its backup, and PREB, which waits for RLAT |
+| Core | `kensel_core` | 2,999 | the macro less the control, as drawn; written by `tools/make_macro.py` |
+| Top | `kensel_macro` | 3,413 | all of the above with the control's wire loads |
 
-A cycle runs as follows. The rising edge samples the inputs and turns the precharge off. In a write, four delay stages later the write window opens (`WEN`), once the registered address, data and column selects have settled, and the written column's `WSEL` drives its `VVSS`. Two stages later `WLEN` and the selected `WL` rise, and after two long-channel stages `WWLEN` raises the written column's `WWL` or `WWLB`. A read needs no settled `VVSS`, so its `WLEN` comes from a read tap of its own, a slower fourth stage placed so that it trails the row decoder's inputs (`WLEN = CLK AND (RDEN AND READ_TAP OR WRITE AND WLEN_TAP)`). The replica column's cell on the selected row then discharges its heavier `RBL`, and its sense output `RDONE` opens the output latch (`RLAT = WLEN AND RDEN AND RDONE`) once every data sense stage has resolved, so `Q` moves once. The read mux already follows the column select, so `RLAT` reaches `Q` through the latch gate and the `Q` driver alone. The falling edge ends `WLEN`, `WWLEN` and `RLAT`; the write window closes a chain later, after the write lines are down, and the precharge restores every `RBL` in the low phase.
+A cycle runs as follows. The rising edge samples the inputs and turns the precharge off. In a write, four delay stages later the write window opens (`WEN`), once the registered address, data and column selects have settled, and the written column's `WSEL` drives its `VVSS`. Two stages later `WLEN` and the selected `WL` rise, and after two long-channel stages `WWLEN` raises the written column's `WWL` or `WWLB`. A read needs no settled `VVSS`, so its `WLEN` comes from a read tap of its own, a slower fourth stage placed so that it trails the row decoder's inputs (`WLEN = CLK AND (RDEN AND READ_TAP OR WRITE AND WLEN_TAP)`). The replica column's cell on the selected row then discharges its heavier `RBL`, and its sense output `RDONE` opens the output latch (`RLAT = WLEN AND RDEN AND RDONE`) once every data sense stage has resolved, so `Q` moves once. The read mux already follows the column select, so `RLAT` reaches `Q` through the latch gate and the `Q` driver alone. The falling edge ends `WLEN`, `WWLEN` and `RLAT`; the write window closes a chain later, after the write lines are down, and the precharge restores every `RBL` in the low phase. A read whose `RDONE` has not come by the falling edge, as in a row whose `WL` never rises, opens the latch there instead (`RLAT = RDEN AND (RDONE AND WLEN OR CKB AND WLEN_DELAY)`) and closes it when the delayed `WLEN` falls, two stages after `WLEN`, so `Q` shows 1111, which the self-test's r0 reads find. In every read the precharge waits for `RLAT` to close, since `PREB` takes `RLAT` as a third input (`PREB = CLK OR WLEN delayed OR RLAT`), so no `RBL` moves while the latch is open.
 
 ## Layout
 
@@ -58,8 +61,15 @@ A cycle runs as follows. The rising edge samples the inputs and turns the precha
 | `kensel_replica` | 143 (135) | 5.00 by 36.37 um, 181.83 um2 | `signoff/kensel_replica.toml` | `replica_trip`: `WL5` to `RDONE` on the extracted replica alone at tt, 0.60 to 0.90 ns |
 | `kensel_coldrv` | 36 (29) | 5.00 by 16.36 um, 81.78 um2 | `signoff/kensel_coldrv.toml` | `coldrv_vvss_lead`: `VVSS` settled before `WWL` or `WWLB` rises, on the extracted pair of driver and column at tt, ss and ff |
 | `kensel_coldrv_pair` | 177 (163) | 5.00 by 50.05 um, 250.23 um2 | `signoff/kensel_coldrv.toml` | checked for DRC and LVS as one block, and simulated by `coldrv` |
+| `kensel_rowdec` | 332 (112) | 25.19 by 33.63 um, 846.97 um2 | `signoff/kensel_rowdec.toml` | `rowdec_wl_rise`: `WLEN` to the selected `WL` on the extracted decoder alone at tt, each `WL` loaded as in the array, 0.155 to 0.232 ns |
+| `kensel_readmux` | 42 (36) | 20.00 by 3.78 um, 75.60 um2 | `signoff/kensel_readmux.toml` | `readmux_rlat_to_q`: `RLAT` to `Q` on the extracted mux alone at tt, 0.166 to 0.250 ns |
+| `kensel_core` | 2,999 as matched by LVS | 110.19 by 59.40 um, 6,544.4 um2, 25.56 um2 a bit | `signoff/kensel_core.toml` | `core_errors`: the control schematic drives the core, extracted as one cell, through single-bit and mixed words at tt, ss and ff |
 
-Each configuration runs DRC in the KLayout and Magic decks, LVS and extraction on its blocks, and its row. The replica margin over a data column (`replica_margin`) is judged in `signoff/kensel.toml`, with both columns extracted.
+`layout/kensel_rowdec.py` draws one row driver a row at the cells' 1.60 um pitch, mirrored in pairs as the cells are, with its gates along the row; each `WL` leaves on metal 3 at the height of the column's `WL` rail, so the decoder abuts column 0. The predecoders, the `WLEN` gates and the group supply drivers sit in three bands below the rows, no lower than the column's foot, and `PLENB`, `PHB` and `PHSUPPLY` run up beside the row drivers on metal 2. `layout/kensel_readmux.py` draws the mux of one bit as a tile 20.0 um wide and 3.78 um tall under four driver tiles: it takes each `SO` on the column's track, carries `WSEL`, `D`, `VDD` and `VSS` straight through, and has `CS0` to `CS3`, `RLAT` and `RLATB` on metal 3 from edge to edge, with `Q` at its bottom edge. The layers, rules and drawing helpers of all the scripts are in `layout/drawing.py`.
+
+`layout/kensel_core.py` places the decoder, the sixteen columns and the replica, a driver tile under each data column and a mux under each four, from their own scripts, abutted (`doc/kensel_core.png`). Beyond abutment it draws only straight runs: the driver and mux rows' metal 3 lines out to the left edge and `PREB` on to the replica's foot, the decoder's inputs and `RDONE` down to the bottom edge, the write selects and data joined on metal 3 under the muxes, and a `VDD` and a `VSS` strap there that land every supply track. It matches `spice/kensel_core.spice`, the macro less the control, in LVS as one cell. Its area a bit, without the control, is about a third of the 83.5 um2 a bit of the open SKY130 macro of the same 64 by 4 organisation.
+
+Each configuration runs DRC in the KLayout and Magic decks, LVS and extraction on its blocks, and its row. The replica margin over a data column (`replica_margin`) is judged in `signoff/kensel.toml`, with both columns extracted. The decoder and the muxes are schematic there, since the CPU ledger is over without them (see Results). With both extracted, a `macro` cycle takes 2.5% more CPU, 5.72 against 5.58 s at tt in a 16-cycle probe with two runs side by side (run P18); the 11.6 against 7.6 s of run P12 compared runs made under different loads of the machine. So `decode_lead` in `signoff/kensel.toml` is judged on a decoder schematic without wire; with the decoder drawn it is 0.124 ns at ff, the least of the five corners (run P13), and 0.083 ns at ff, 1.98 V and -40 C, a crossing outside CI that misses the row's 0.1 ns (run P14). The read access of the drawn core, where every block but the control is extracted, is printed by the core's bench.
 
 ## Ports and timing
 
@@ -77,7 +87,7 @@ Inputs must be stable from 1.0 ns before to 0.1 ns after each rising edge of `CL
 
 ## Model
 
-`model/kensel_macro.sv` has the macro's ports and no supply pins. A rising edge of `CLK` with `CE` high samples the inputs; a write stores `D`, and a read holds the old `Q` for `OUTPUT_HOLD_NS`, drives it unknown, and shows the stored word from `ACCESS_NS` after the edge. The model checks setup and hold in its own code, since Icarus skips `specify` blocks, and an input that moves inside the window, or is unknown in a cycle that may be enabled, makes the word or `Q` unknown. A change of `CLK` that may be a rising edge (0 to X or Z, or X or Z to 1) makes `Q` and every word that may be written unknown when `CE` may be high, and is not counted as a cycle; a fall through X or Z is no edge. It counts read, write and idle cycles, and its task `report` prints their energy and the leakage since time 0.
+`model/kensel_macro.sv` has the macro's ports and no supply pins. A rising edge of `CLK` with `CE` high samples the inputs; a write stores `D`, and a read holds the old `Q` for `OUTPUT_HOLD_NS`, drives it unknown, and shows the stored word from `ACCESS_NS` after the edge. The model checks setup and hold in its own code, since Icarus skips `specify` blocks, and an input that moves inside the window, or is unknown in a cycle that may be enabled, makes the word or `Q` unknown. A change of `CLK` that may be a rising edge (0 to X or Z, or X or Z to 1) makes `Q` and every word that may be written unknown when `CE` may be high, and is not counted as a cycle; a fall through X or Z is no edge. A read of a row whose word line never rises (a row in `dead_rows`, which no good macro has) shows `DEAD_WORD` from `BACKUP_NS` after the falling edge, as the output latch's backup does. It counts read, write and idle cycles, and its task `report` prints their energy and the leakage since time 0.
 
 | Parameter | Meaning | tt | ss |
 |---|---|---|---|
@@ -86,6 +96,7 @@ Inputs must be stable from 1.0 ns before to 0.1 ns after each rising edge of `CL
 | `SETUP_NS`, `HOLD_NS` | input window around the edge | 1.0, 0.1 | 1.0, 0.1 |
 | `READ_PJ`, `WRITE_PJ`, `IDLE_PJ` | energy of a cycle above leakage | 3.56, 6.16, 1.43 | 2.90, 5.03, 1.16 |
 | `LEAKAGE_UW` | leakage power, an estimate (see the datasheet) | 0.007 | 0.013 |
+| `BACKUP_NS`, `DEAD_WORD` | falling edge to `Q`, and the word shown, in a read of a dead row | 0.5, 1111 | 0.5, 1111 |
 
 The `model` bench makes these numbers at each corner it runs. It times the read path in three block runs: `kensel_ctrl` with its next stages (clock to `WLEN`), the row decoder with half of the array, the replica and the read-mux loads (`WLEN` to `WL` to `RDONE`, checking that every data sense output has risen first), and `kensel_ctrl` again with the read muxes and the `Q` loads (`RDONE` through `RLAT`, the mux and the latch to `Q`). Each run replays the waveforms of the run before it as sources, and each block's energy comes from its own supply. The bench then runs the model in Icarus on alternating writes and reads, and the whole macro on five reads of a preset array, and prints the model's access, the transistors' access and `access_error_pct`.
 
@@ -104,7 +115,7 @@ The `model` bench makes these numbers at each corner it runs. It times the read 
 | `ce`, `we`, `address[5:0]`, `data[3:0]` | out | to the macro's `CE`, `WE`, `A` and `D` |
 | `q[3:0]` | in | from the macro's `Q` |
 
-The `bist` bench runs it on the model in Icarus through a 0.3 ns clock-to-output delay: a clean run on a good array, and one run for each array fault forced into the model's storage from the bench (a stuck-at 0 and a stuck-at 1 bit, a transition fault, an inversion and an idempotent coupling fault between two words, and a write that also reaches another word), each of which must be reported with its word and bit. It also moves inputs 0.05 ns after an edge and 0.5 ns before one, which must make the word unknown, and runs a reset test that fails on any unknown output. `flow/run.sh` takes the controller through the kit's stock OpenROAD flow on sky130hd at 50 MHz with the slow and fast corners and a 5% derate, times the routed design at `ss_100C_1v60` and `ff_n40C_1v95`, one corner at a time, and counts routing, layout DRC and antenna violations. Its output delays hold the macro's 1.0 ns setup and 0.1 ns hold at the pins, and `q` arrives 6.0 ns after the edge at the latest (the specification's read access at ss) and 1.6 ns at the earliest (the macro's output hold at ff, 1.98 V and -40 C).
+The `bist` bench runs it on the model in Icarus through a 0.3 ns clock-to-output delay: a clean run on a good array, and one run for each array fault forced into the model's storage from the bench (a stuck-at 0 and a stuck-at 1 bit, a transition fault, an inversion and an idempotent coupling fault between two words, and a write that also reaches another word), each of which must be reported with its word and bit, and one run on a copy of the model with row 5 dead (`benches/bist/dead_row.patch`, a deliberate test bug that the bench applies to the copy), which must be reported at word 20 bit 0. It also moves inputs 0.05 ns after an edge and 0.5 ns before one, which must make the word unknown, and runs a reset test that fails on any unknown output. `flow/run.sh` takes the controller through the kit's stock OpenROAD flow on sky130hd at 50 MHz with the slow and fast corners and a 5% derate, times the routed design at `ss_100C_1v60` and `ff_n40C_1v95`, one corner at a time, and counts routing, layout DRC and antenna violations. Its output delays hold the macro's 1.0 ns setup and 0.1 ns hold at the pins, and `q` arrives 6.0 ns after the edge at the latest (the specification's read access at ss) and 1.6 ns at the earliest (the macro's output hold at ff, 1.98 V and -40 C).
 
 ## Results
 
@@ -171,14 +182,14 @@ Run G used 201 CPU-minutes in all, planted faults included (`make times`), again
 
 ## Using it
 
-`make` regenerates the netlist and stimulus, draws the three blocks and runs the acceptance pattern on the whole macro at the typical corner, about 25 minutes in one ngspice run, printing its figures at the end; it says so before it starts and names the run's log, `build/macro/spec/macro/tt/run.log`. `make test` runs what CI runs: the unit tests of the bench scripts, `signoff run` on every configuration in `signoff/`, the time of each bench and the CPU-minutes of the whole run (`make times`), and the pending list. A fresh machine needs only `.ci/run`, which installs what is missing and calls `make test`. `make crossings` runs the crossings of `doc/crossings.md`, outside CI, `make layout-png` redraws the picture of each drawn block in `doc/`, and `make plots` redraws the datasheet's plots from the run folders of the last `signoff run` (it installs matplotlib into `build/plots-venv`).
+`make` regenerates the netlists and stimulus, draws the blocks and the core and runs the acceptance pattern on the whole macro at the typical corner, about 25 minutes in one ngspice run, printing its figures at the end; it says so before it starts and names the run's log, `build/macro/spec/macro/tt/run.log`. `make test` runs what CI runs: the unit tests of the bench scripts, `signoff run` on every configuration in `signoff/`, the time of each bench and the CPU-minutes of the whole run (`make times`), and the pending list. A fresh machine needs only `.ci/run`, which installs what is missing and calls `make test`. `make crossings` runs the crossings of `doc/crossings.md`, outside CI, `make layout-png` redraws the picture of each drawn block in `doc/`, and `make plots` redraws the datasheet's plots from the run folders of the last `signoff run` (it installs matplotlib into `build/plots-venv`).
 
 The project needs the sign-off command `signoff`, installed on the machine, with ngspice, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, and the SKY130 kit under `$PDK_ROOT`, and a Python with the `klayout` module in `$PYTHON_EXE`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 | Path | Contents |
 |---|---|
-| `spice/` | one subcircuit a file; `kensel_macro.spice` is written by `tools/make_macro.py` |
-| `layout/` | one `klayout.db` script a drawn block (`kensel_column.py`, `kensel_replica.py`, `kensel_coldrv.py`), each writing into `build/layout/` |
+| `spice/` | one subcircuit a file; `kensel_macro.spice` and `kensel_core.spice` are written by `tools/make_macro.py` |
+| `layout/` | one `klayout.db` script a drawn block (`kensel_column.py`, `kensel_replica.py`, `kensel_coldrv.py`, `kensel_rowdec.py`, `kensel_readmux.py`, and `kensel_core.py`, which abuts them), each writing into `build/layout/`, and `drawing.py`, their layers, rules and drawing helpers |
 | `benches/` | one ngspice deck a figure group, with the scripts that read their waveforms |
 | `benches/blocks/` | block benches used while designing, run with `signoff sim` |
 | `benches/model/` | the block decks and the Icarus testbench of the `model` bench (`benches/model.py`) |
@@ -186,8 +197,8 @@ The project needs the sign-off command `signoff`, installed on the machine, with
 | `model/` | the event-driven model of the macro |
 | `rtl/` | the March C- self-test controller |
 | `flow/` | the controller's OpenROAD configuration, constraints and the `flow` bench script |
-| `signoff/` | the four configurations (the macro and the three drawn blocks), the copied limits and the pending list |
+| `signoff/` | the seven configurations (the macro, the five drawn blocks and the core), the copied limits and the pending list |
 | `crossings/` | the configuration of the crossings, which CI does not run |
-| `doc/` | the datasheet and its plots, the design review, the crossings, the notes on design failures and the picture of the column |
+| `doc/` | the datasheet and its plots, the design review, the crossings, the notes on design failures and a picture of each drawn block and of the core |
 | `tests/` | known-answer tests of the bench scripts and tools; `tests/cases/` holds the PWL sources and initial states of the benches, written by `benches/stimulus.py`, and `tests/faults/` the planted faults. The project takes no test input from elsewhere, so there is no `tests/fixtures/` |
-| `tools/` | the macro netlist writer, the bench timer, the wiring scaler, the layout picture script and the plot script |
+| `tools/` | the macro and core netlist writer, the bench timer, the wiring scaler, the layout picture script, the plot script and the settings probe of `macro` and `access` (`macro_probe.py`) |

@@ -46,3 +46,14 @@ Run X3 ran `decode` and `access` at the three supply and temperature crossings, 
 | `access` | `wl_glitch_mv` | 19.6 | 28.8 | 30.7 |
 
 The read access at ss, 1.62 V and -40 C is 3.76 ns, inside the 4.0 ns that the plan sets there, and the row decoder's lead is least at fast and cold, 0.18 ns against the row's 0.1 ns. The read tap stage is sized for this corner.
+
+## The drawn decoder
+
+Run P14 ran `decode` at `ff_cold_high` with the decoder, the columns, the replica, the drivers and the muxes extracted at nominal wiring and the control schematic, 2026-12-24 05:38 to 05:43, on the sources of run H but for the trial in its second line. The other crossings were not run again.
+
+| `decode` at `ff_cold_high` | `decode_lead_ns` | `wl_glitch_mv` |
+|---|---|---|
+| as built | 0.083 | 16.2 |
+| row address flip-flops with 3 and 6 um outputs, taken back | 0.073 | 16.0 |
+
+With the decoder's drawn wire the old group's supply empties later, and the lead misses the row's 0.1 ns at this crossing; at the five sign-off corners it is 0.124 ns or more (run P13). The word-line glitch that the lead guards against is 16 mV here, a tenth of its 162 mV row. The miss stays written in `signoff/pending` and `doc/failures.md`.
