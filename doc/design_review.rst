@@ -388,8 +388,7 @@ the CPU ledger was reviewed before it was built.
      - serious
      - ``RLATB`` gains a backup term, ``RDEN`` and ``CKB`` and ``WLEN_DELAY``: a read whose
        ``RDONE`` has not come opens the latch at the falling edge and closes it when
-       ``WLEN_DELAY`` falls; ``PREB`` waits for ``RLAT`` to fall, so no ``RBL`` moves
-       while the latch is open. ``Q`` shows 1111.
+       ``WLEN_DELAY`` falls, and ``PREB`` waits two more stages. ``Q`` shows 1111.
      - Own rows ``dead_row`` at the five corners and ``dead_row_cold`` at ff, -40 C
        (run H); the ``bist`` bench's dead row in a patched copy of the model, found at
        word 20 bit 0 (run H); the datasheet's fault table.
@@ -415,11 +414,13 @@ the CPU ledger was reviewed before it was built.
      - moderate
      - Each setting was judged on a 14-cycle ``macro`` probe with planted copies of the two
        first-cut hazards (``RLAT`` on ``WLEN`` alone; ``WEN`` on ``CK``). Both plants are
-       flagged at the present settings (8 ``Q`` pulses; 1.87 V on an idle ``VVSS``). The
+       flagged at the present settings (8 ``Q`` pulses; 1.87 V on an idle ``VVSS``), and
+       again on the control as built, with its backup and ``PREB`` on ``RLAT`` (10 ``Q``
+       pulses; 1.85 V, run P18). The
        present settings move ``vvss_lead`` by 7% and ``wl_glitch`` by 18% against default
        tolerances; a setting within 0.2% costs 15.3 s a cycle against 8.7 s. Not fixed:
        the ledger cannot hold it, and the present settings stay.
-     - The probe runs (run P15), in the README with the ledger.
+     - The probe runs (runs P15 and P18), in the README with the ledger.
    * - 37
      - The backup latch is never exercised in a good array, so every CI figure passes if it
        never opens, or if it closes after the precharge has moved ``RBL``.

@@ -190,7 +190,7 @@ XMP_WWLEN WWLEN WWLEN_N VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.
 
 * RLAT: RDEN and (RDONE and WLEN, or CKB and WLEN_DELAY). RDONE, the replica's sense output,
 * arrives last. The second term is the backup for a row whose WL never rises: it opens the
-* latch at the falling edge and closes it when WLEN_DELAY falls, before PREB falls.
+* latch at the falling edge and closes it two stages before PREB falls.
 * RLATB opens the read muxes' latch pfets a gate ahead of RLAT.
 XMN_RLAT_DONE RLATB RDONE RLAT_STACK1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.21 pd=4.58 ps=2.21 $ drives RLATB, 30 fF
 XMN_RLAT_WLEN RLAT_STACK1 WLEN RLAT_STACK0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.21 as=0.21 pd=2.21 ps=2.21
@@ -205,9 +205,8 @@ XMP_RLAT_DELAY RLATB WLEN_DELAY RLAT_PULL VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0
 XMN_RLAT RLAT RLATB VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ drives 30 fF
 XMP_RLAT RLAT RLATB VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.73 as=0.73 pd=5.62 ps=5.62
 
-* PREB: NOR of CLK, WLEN delayed by four stages and RLAT, so that the precharge starts after
-* every word line has fallen and after RLAT has closed the output latch; on the delay alone,
-* the slow rise of RLATB let the precharge start before RLAT closed
+* PREB: CLK or WLEN delayed by four stages, so that it falls after every word line and after
+* the backup term of RLAT has closed the output latch
 XMN_WLEN_DELAY1 WLEN_DELAY1 WLEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, for delay
 XMP_WLEN_DELAY1 WLEN_DELAY1 WLEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMN_WLEN_DELAY2 WLEN_DELAY WLEN_DELAY1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, for delay
@@ -217,11 +216,9 @@ XMP_WLEN_DELAY3 WLEN_DELAY3 WLEN_DELAY VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=
 XMN_WLEN_DELAY4 PRECHARGE_DELAY WLEN_DELAY3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, for delay
 XMP_WLEN_DELAY4 PRECHARGE_DELAY WLEN_DELAY3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMP_PREB_CLK PREB_N CLK PREB_STACK VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.37 as=0.13 pd=3.1 ps=1.47 $ slow rise of PREB_N is the late fall of PREB
-XMP_PREB_WLEN PREB_STACK PRECHARGE_DELAY PREB_STACK2 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.13 as=0.13 pd=1.47 ps=1.47
-XMP_PREB_RLAT PREB_STACK2 RLAT VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.13 as=0.37 pd=1.47 ps=3.1
+XMP_PREB_WLEN PREB_STACK PRECHARGE_DELAY VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.13 as=0.37 pd=1.47 ps=3.1
 XMN_PREB_CLK PREB_N CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PREB rises 0.3 ns after CLK at ss
 XMN_PREB_WLEN PREB_N PRECHARGE_DELAY VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN_PREB_RLAT PREB_N RLAT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum: RLAT only holds a low PREB_N
 XMN_PREB PREB PREB_N VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ drives 50 fF
 XMP_PREB PREB PREB_N VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
 

@@ -2,7 +2,7 @@
 
 Kensel is a 256-bit synchronous SRAM macro for SKY130: 64 words of 4 bits in a 16 by 16 array of cross-point 8T cells, running at 50 MHz from 1.8 V, meant as the scratchpad beside a microcontroller's CPU. The four bits of a word sit four columns apart, so an upset of up to four adjacent cells hits each word at most once and stays correctable. The cross-point cell makes that interleaving possible: its write word lines run along the columns, so the cells of the selected row that are not written only see a read.
 
-Every transistor is an `nfet_01v8` or a `pfet_01v8` in hand-written SPICE, with junction areas. Everything but the control is drawn with `klayout.db` scripts: the bit column, the replica column, the column driver, the row decoder and the read mux, each with DRC, LVS and a row of its own, and the core, which abuts them all and passes DRC and LVS as one cell, 2,999 of the macro's 3,413 devices. Every macro bench simulates sixteen extracted columns, the extracted replica and sixteen extracted drivers; the row decoder and the read muxes stay schematic there, without wire, since the CPU ledger has no room for them, and are judged drawn in their own configurations and in the core's. The control is still schematic, with estimated wire loads.
+Every transistor is an `nfet_01v8` or a `pfet_01v8` in hand-written SPICE, with junction areas. Everything but the control is drawn with `klayout.db` scripts: the bit column, the replica column, the column driver, the row decoder and the read mux, each with DRC, LVS and a row of its own, and the core, which abuts them all and passes DRC and LVS as one cell, 2,999 of the macro's 3,411 devices. Every macro bench simulates sixteen extracted columns, the extracted replica and sixteen extracted drivers; the row decoder and the read muxes stay schematic there, without wire, since the CPU ledger has no room for them, and are judged drawn in their own configurations and in the core's. The control is still schematic, with estimated wire loads.
 
 For chip simulation there is an event-driven SystemVerilog model, `model/kensel_macro.sv`, whose read access and energies come from block runs at the same corner, and a March C- self-test controller, `rtl/kensel_bist.sv`, that runs on the model in Icarus and goes through the stock OpenROAD flow on sky130hd. The datasheet is `doc/datasheet.md`.
 
@@ -41,11 +41,11 @@ Everything right of the control is drawn as one cell, `kensel_core`.
 | Row decoder | `kensel_rowdec` | 112 | NOR2 and NAND2 predecoders, a NAND2 with WLEN for each low line, a NOR2 row driver on a group supply; drawn |
 | Column driver | `kensel_coldrv` | 29 | data-aware WWL, WWLB and VVSSB, RBL write pull-down; drawn |
 | Read mux | `kensel_readmux` | 36 | 4:1 mux of the sense outputs on the column select, output latch on `RLAT`, Q driver; drawn |
-| Control | `kensel_ctrl` | 414 | input flip-flops, clock buffer, delay chain, write window, WLEN, WWLEN, RLAT with its backup, and PREB, which waits for RLAT |
+| Control | `kensel_ctrl` | 412 | input flip-flops, clock buffer, delay chain, write window, WLEN, WWLEN, RLAT with its backup, and PREB |
 | Core | `kensel_core` | 2,999 | the macro less the control, as drawn; written by `tools/make_macro.py` |
-| Top | `kensel_macro` | 3,413 | all of the above with the control's wire loads |
+| Top | `kensel_macro` | 3,411 | all of the above with the control's wire loads |
 
-A cycle runs as follows. The rising edge samples the inputs and turns the precharge off. In a write, four delay stages later the write window opens (`WEN`), once the registered address, data and column selects have settled, and the written column's `WSEL` drives its `VVSS`. Two stages later `WLEN` and the selected `WL` rise, and after two long-channel stages `WWLEN` raises the written column's `WWL` or `WWLB`. A read needs no settled `VVSS`, so its `WLEN` comes from a read tap of its own, a slower fourth stage placed so that it trails the row decoder's inputs (`WLEN = CLK AND (RDEN AND READ_TAP OR WRITE AND WLEN_TAP)`). The replica column's cell on the selected row then discharges its heavier `RBL`, and its sense output `RDONE` opens the output latch (`RLAT = WLEN AND RDEN AND RDONE`) once every data sense stage has resolved, so `Q` moves once. The read mux already follows the column select, so `RLAT` reaches `Q` through the latch gate and the `Q` driver alone. The falling edge ends `WLEN`, `WWLEN` and `RLAT`; the write window closes a chain later, after the write lines are down, and the precharge restores every `RBL` in the low phase. A read whose `RDONE` has not come by the falling edge, as in a row whose `WL` never rises, opens the latch there instead (`RLAT = RDEN AND (RDONE AND WLEN OR CKB AND WLEN_DELAY)`) and closes it when the delayed `WLEN` falls, two stages after `WLEN`, so `Q` shows 1111, which the self-test's r0 reads find. In every read the precharge waits for `RLAT` to close, since `PREB` takes `RLAT` as a third input (`PREB = CLK OR WLEN delayed OR RLAT`), so no `RBL` moves while the latch is open.
+A cycle runs as follows. The rising edge samples the inputs and turns the precharge off. In a write, four delay stages later the write window opens (`WEN`), once the registered address, data and column selects have settled, and the written column's `WSEL` drives its `VVSS`. Two stages later `WLEN` and the selected `WL` rise, and after two long-channel stages `WWLEN` raises the written column's `WWL` or `WWLB`. A read needs no settled `VVSS`, so its `WLEN` comes from a read tap of its own, a slower fourth stage placed so that it trails the row decoder's inputs (`WLEN = CLK AND (RDEN AND READ_TAP OR WRITE AND WLEN_TAP)`). The replica column's cell on the selected row then discharges its heavier `RBL`, and its sense output `RDONE` opens the output latch (`RLAT = WLEN AND RDEN AND RDONE`) once every data sense stage has resolved, so `Q` moves once. The read mux already follows the column select, so `RLAT` reaches `Q` through the latch gate and the `Q` driver alone. The falling edge ends `WLEN`, `WWLEN` and `RLAT`; the write window closes a chain later, after the write lines are down, and the precharge restores every `RBL` in the low phase. A read whose `RDONE` has not come by the falling edge, as in a row whose `WL` never rises, opens the latch there instead (`RLAT = RDEN AND (RDONE AND WLEN OR CKB AND WLEN_DELAY)`) and closes it when the delayed `WLEN` falls, two stages after `WLEN`, so `Q` shows 1111, which the self-test's r0 reads find. `PREB` falls four stages after `WLEN`; `RLAT` closes close to it, and the precharge has to turn `SO` before `Q` can move, which at ss leaves 0.44 ns (see `doc/failures.md`).
 
 ## Layout
 

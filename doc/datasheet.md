@@ -1,6 +1,6 @@
 # Kensel datasheet
 
-Kensel is a 256-bit synchronous SRAM macro for SKY130, organised as 64 words of 4 bits and clocked at up to 50 MHz from 1.62 to 1.98 V. It is meant as the scratchpad beside a microcontroller's CPU. The 16 by 16 array uses cross-point 8T cells, whose write word lines run along the columns, so the four bits of a word can sit four columns apart: an upset of up to four adjacent cells hits each word at most once. Every transistor is an `nfet_01v8` or a `pfet_01v8`. Everything but the control is drawn, 2,999 of the macro's 3,413 devices, and abuts into one core cell. The macro's figures come from sixteen extracted columns, the extracted replica and sixteen extracted drivers, with the row decoder, the read muxes and the control schematic; the core's figures come from every block but the control extracted.
+Kensel is a 256-bit synchronous SRAM macro for SKY130, organised as 64 words of 4 bits and clocked at up to 50 MHz from 1.62 to 1.98 V. It is meant as the scratchpad beside a microcontroller's CPU. The 16 by 16 array uses cross-point 8T cells, whose write word lines run along the columns, so the four bits of a word can sit four columns apart: an upset of up to four adjacent cells hits each word at most once. Every transistor is an `nfet_01v8` or a `pfet_01v8`. Everything but the control is drawn, 2,999 of the macro's 3,411 devices, and abuts into one core cell. The macro's figures come from sixteen extracted columns, the extracted replica and sixteen extracted drivers, with the row decoder, the read muxes and the control schematic; the core's figures come from every block but the control extracted.
 
 The views are the transistor netlist (`spice/kensel_macro.spice`), the drawn blocks and the core (`layout/kensel_*.py`, core netlist `spice/kensel_core.spice`), an event-driven SystemVerilog model (`model/kensel_macro.sv`) and a March C- self-test controller (`rtl/kensel_bist.sv`).
 

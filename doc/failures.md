@@ -168,13 +168,15 @@ Fix: none in the project. The CI run was repeated with nothing else running; a m
 
 Self-timing hid a dead row. `RLAT` waited for `RDONE`, and the replica trips only under a `WL` that rises, so a read of a row whose `WL` stays low (an open row driver, a missing via) opened no latch and left `Q` at the word of the read before. Every read of a March element expects the same word, so March C- found such a row only where it held an element's first word.
 
-Fix: `RLATB` gains a second term, `CKB` and `WLEN_DELAY`, beside `RDONE` and `WLEN`: a read whose `RDONE` has not come opens the latch at the falling edge and closes it when `WLEN_DELAY` falls, and `PREB` waits two more stages and then, after the race below, for `RLAT` itself, so the precharge moves no `RBL` while the latch is open. `Q` then shows 1111, the sense outputs of bit lines that nothing discharged. The `dead_row` bench holds one row's `WL` at `VSS` in a copy of the macro and reads 0000 elsewhere and then the dead row; the model shows the same word, and the self-test finds the row at its first word.
+Fix: `RLATB` gains a second term, `CKB` and `WLEN_DELAY`, beside `RDONE` and `WLEN`: a read whose `RDONE` has not come opens the latch at the falling edge and closes it when `WLEN_DELAY` falls, and `PREB` waits two more stages, so that the precharge starts as the latch closes (the race below). `Q` then shows 1111, the sense outputs of bit lines that nothing discharged. The `dead_row` bench holds one row's `WL` at `VSS` in a copy of the macro and reads 0000 elsewhere and then the dead row; the model shows the same word, and the self-test finds the row at its first word.
 
-## The precharge started while the output latch was still open
+## The precharge starts as the output latch closes
 
-The waveforms of `dead_row` at ss, with `RLAT`, `PREB`, a column's `RBL` and `SO` saved, showed a race that no row measures. With the backup term, a good read holds `RLAT` open until `WLEN_DELAY` falls, and `RLATB` rises slowly through its two series pfets, so `RLAT` closed at 1.37 ns after the falling edge while `PREB` had fallen at 1.05 ns: the precharge lifted `RBL` from 1.44 ns and `SO` turned at 1.81 ns, 0.44 ns after the latch closed. `q_pulses` stayed 0, but on the margin of one slow edge. Two more delay stages before `PREB` bought only 0.09 ns.
+The waveforms of `dead_row` at ss, with `RLAT`, `PREB`, a column's `RBL` and `SO` saved (run P19), showed a race that no row measures. With the backup term, a good read holds `RLAT` open until `WLEN_DELAY` falls, and `RLATB` rises slowly through its two series pfets, so `RLAT` closed 1.37 ns after the falling edge while `PREB` had fallen at 1.05 ns: the precharge lifted `RBL` from 1.44 ns and `SO` turned at 1.81 ns, 0.44 ns after the latch closed. `q_pulses` is 0 at every corner, on the margin of that one slow edge. Two more delay stages before `PREB` bought only 0.09 ns.
 
-Fix: `PREB` takes `RLAT` as a third input (`PREB = CLK OR WLEN delayed OR RLAT`, two devices), so the precharge starts only after the latch has closed. At ss `PREB` now falls 0.60 ns after `RLAT` and `SO` turns 1.36 ns after it; the backup's `Q` comes 0.03 ns later (0.72 against 0.69 ns after the falling edge).
+Tried: `PREB` took `RLAT` as a third input, so that the precharge could start only after the latch had closed; at ss `PREB` then fell 0.60 ns after `RLAT`, and `SO` turned 1.36 ns after it. CI on that control (run H) ended SIGNOFF FAIL: `macro` read 8 wrong bits at tt, 28 at sf and 1 at ff, each with as many `Q` pulses, in reads of 0000 after 1111 in row 15. The same reads replayed at tt in a 27-cycle deck (run P20) flip the output latch after `RLAT` has closed at the `macro` bench's settings, and read right at a 0.1 ns step cap and at default tolerances: under the 1 ns cap, `SELECTB` rose in one step, and the latch's weak keeper lost the node in that step. Taken back, since the bench's settings are held by the CPU ledger and the fix cannot be judged on them.
+
+Not fixed: the race stands with 0.44 ns at ss, and the present settings' limits are in the entry below.
 
 ## Preset benches spent most of their time in the operating point
 
@@ -198,7 +200,9 @@ Not fixed: the crossing is written down in `doc/crossings.md` and the README wit
 
 ## The present simulator settings move the macro's figures by more than 1%
 
-A 14-cycle `macro` probe at tt (run P15, `tools/macro_probe.py`) judged each simulator setting against default tolerances with Gear's method, with planted copies of the first cut's two hazards: `RLAT` on `WLEN` alone (8 `Q` pulses) and the write window on `CK` (1.87 V on an idle column's `VVSS`). Both are flagged at every setting tried. But the present settings move `vvss_lead` by 7.4% and `wl_glitch` by 18% against the reference, since a 0.25 ns bump is resolved with points 160 ps apart instead of 60 ps, and every looser candidate (a 2 ns step cap, `chgtol`, `trtol` of 40, `reltol` of 3e-3, looser `vntol` and `abstol`) moves them further; at `reltol` of 3e-3 the planted read even resolved the other way. The cheapest setting within 1% (the reference with `bypass`, `vntol` and `abstol`) costs 15.3 s of CPU a cycle against 8.7 s, about 84 more CPU-minutes over five corners. The reference itself is 5% from a run at `reltol` of 1e-5 on `wl_glitch`. `access`'s present settings move its access by 0.8% and its glitch by 1.6% against a tighter reference, and no cheaper candidate passes.
+A 14-cycle `macro` probe at tt (run P15, `tools/macro_probe.py`) judged each simulator setting against default tolerances with Gear's method, with planted copies of the first cut's two hazards: `RLAT` on `WLEN` alone (8 `Q` pulses) and the write window on `CK` (1.87 V on an idle column's `VVSS`). Both are flagged at every setting tried, and again on the control as built (run P18: 10 `Q` pulses; 1.85 V). But the present settings move `vvss_lead` by 7.4% and `wl_glitch` by 18% against the reference, since a 0.25 ns bump is resolved with points 160 ps apart instead of 60 ps, and every looser candidate (a 2 ns step cap, `chgtol`, `trtol` of 40, `reltol` of 3e-3, looser `vntol` and `abstol`) moves them further; at `reltol` of 3e-3 the planted read even resolved the other way. The cheapest setting within 1% (the reference with `bypass`, `vntol` and `abstol`) costs 15.3 s of CPU a cycle against 8.7 s, about 84 more CPU-minutes over five corners. The reference itself is 5% from a run at `reltol` of 1e-5 on `wl_glitch`. `access`'s present settings move its access by 0.8% and its glitch by 1.6% against a tighter reference, and no cheaper candidate passes.
+
+They also flipped the output latch of a control that reads right at tighter settings (the race above, run P20).
 
 Not fixed: the present settings stay, since the ledger cannot hold the setting that passes; the moves are small against the rows' margins (5.4 of 132 mV on `wl_glitch`, 0.08 of 1.1 ns on `vvss_lead`).
 
