@@ -363,7 +363,7 @@ before any of it was built.
      - ``VSS`` straps land at the column ends and in the tile rows. The driver tile carries
        ``VSS`` through on the same track.
      - DRC of ``kensel_coldrv_pair`` (run G) and of ``kensel_core``, whose straps land under
-       the read muxes (run H).
+       the read muxes (run I).
 
 Cases for the decoder, the read muxes and the core
 --------------------------------------------------
@@ -390,8 +390,8 @@ the CPU ledger was reviewed before it was built.
        ``RDONE`` has not come opens the latch at the falling edge and closes it when
        ``WLEN_DELAY`` falls, and ``PREB`` waits two more stages. ``Q`` shows 1111.
      - Own rows ``dead_row`` at the five corners and ``dead_row_cold`` at ff, -40 C
-       (run H); the ``bist`` bench's dead row in a patched copy of the model, found at
-       word 20 bit 0 (run H); the datasheet's fault table.
+       (run I); the ``bist`` bench's dead row in a patched copy of the model, found at
+       word 20 bit 0 (run I); the datasheet's fault table.
    * - 34
      - Moving the single-bit and mixed words from ``macro`` to ``access`` costs more than it
        saves, since an ``access`` cycle costs about 17 s against 6.8 s.
@@ -400,14 +400,14 @@ the CPU ledger was reviewed before it was built.
        cycle takes 2.5% more CPU (run P18), but the ledger is over without them, so both
        stay schematic in the macro's configuration and are judged drawn in their own
        configurations and the core's.
-     - ``make times`` (run H); the README's timings.
+     - ``make times`` (run I); the README's timings.
    * - 35
      - A ``macro`` of only the checkerboard and its inverse drops the only transistor checks
        that a disabled cycle writes nothing.
      - serious
      - ``macro`` keeps its whole pattern and gains a ``CE``-low cycle straight after a
        write, with ``WE`` high and the inverse word, read back later.
-     - ``function`` at every corner, 197 cycles (run H).
+     - ``function`` at every corner, 197 cycles (run I).
    * - 36
      - A simulator setting accepted because ``access`` moves by 1% or less cannot tell
        whether a coarser step still resolves a ``Q`` or ``VVSS`` pulse.
@@ -427,5 +427,5 @@ the CPU ledger was reviewed before it was built.
      - moderate
      - A bench holds one row's ``WL`` at ``VSS`` in a copy of the macro that it writes
        itself, and reads 0000 in another row and then the dead row.
-     - ``dead_row`` at every corner and at ff, -40 C (run H); the model's fixed word
+     - ``dead_row`` at every corner and at ff, -40 C (run I); the model's fixed word
        equals the bench's, a unit test.

@@ -91,11 +91,11 @@ Inputs must be stable from 1.0 ns before to 0.1 ns after each rising edge of `CL
 
 | Parameter | Meaning | tt | ss |
 |---|---|---|---|
-| `ACCESS_NS` | clock edge to valid `Q` in a read | 2.53 | 3.79 |
+| `ACCESS_NS` | clock edge to valid `Q` in a read | 2.54 | 3.79 |
 | `OUTPUT_HOLD_NS` | `Q` holds its old word this long | 2.38 | 3.55 |
 | `SETUP_NS`, `HOLD_NS` | input window around the edge | 1.0, 0.1 | 1.0, 0.1 |
-| `READ_PJ`, `WRITE_PJ`, `IDLE_PJ` | energy of a cycle above leakage | 3.56, 6.16, 1.43 | 2.90, 5.03, 1.16 |
-| `LEAKAGE_UW` | leakage power, an estimate (see the datasheet) | 0.007 | 0.013 |
+| `READ_PJ`, `WRITE_PJ`, `IDLE_PJ` | energy of a cycle above leakage | 3.60, 6.13, 1.40 | 2.94, 5.00, 1.14 |
+| `LEAKAGE_UW` | leakage power, an estimate (see the datasheet) | 0.027 | 0.013 |
 | `BACKUP_NS`, `DEAD_WORD` | falling edge to `Q`, and the word shown, in a read of a dead row | 0.5, 1111 | 0.5, 1111 |
 
 The `model` bench makes these numbers at each corner it runs. It times the read path in three block runs: `kensel_ctrl` with its next stages (clock to `WLEN`), the row decoder with half of the array, the replica and the read-mux loads (`WLEN` to `WL` to `RDONE`, checking that every data sense output has risen first), and `kensel_ctrl` again with the read muxes and the `Q` loads (`RDONE` through `RLAT`, the mux and the latch to `Q`). Each run replays the waveforms of the run before it as sources, and each block's energy comes from its own supply. The bench then runs the model in Icarus on alternating writes and reads, and the whole macro on five reads of a preset array, and prints the model's access, the transistors' access and `access_error_pct`.
@@ -119,66 +119,78 @@ The `bist` bench runs it on the model in Icarus through a 0.3 ns clock-to-output
 
 ## Results
 
-Each figure is marked by what was simulated. **Extracted**: the whole macro with the sixteen bit columns, the replica column and the sixteen column drivers drawn and extracted, and the rest schematic; every macro bench runs this way in CI. **Schematic**: the blocks from their SPICE netlists. **Cell**: the cell's netlist alone, or with one extracted column for the transient half-select case. **Drawn block**: the block's own configuration, on its extracted netlist alone. The runs:
+Each figure is marked by what was simulated. **Extracted**: the whole macro with the sixteen bit columns, the replica column and the sixteen column drivers drawn and extracted, and the row decoder, the read muxes and the control schematic; every macro bench runs this way in CI. **Core**: the core drawn and extracted as one cell, every block but the control, driven by the control schematic. **Schematic**: the blocks from their SPICE netlists. **Cell**: the cell's netlist alone, or with one extracted column for the transient half-select case. **Drawn block**: the block's own configuration, on its extracted netlist alone. The runs:
 
 | Run | What | When |
 |---|---|---|
-| G | `.ci/run` on a fresh clone of commit `cb2a6bb`, with an empty HOME | 2026-12-23 23:25 to 2026-12-24 00:08 |
-| F | the same on commit `4a901be`, before this read path and the drawn replica and driver | 09:37 to 10:10 |
-| P7 | `decode` at ss and at ff, 1.98 V, -40 C, with the read tap stage at l=0.45, 0.65 and 0.9 | 20:27 to 20:50 |
-| P8 | `macro` at tt with the drivers extracted, timed with `/usr/bin/time` | 20:52 to 21:17 |
-| P9 | `access` at tt with the coupling capacitors under 0.1 fF lumped to ground, against the extracted netlists as they are, and again with the drivers schematic | 21:28 to 22:25 |
-| P10 | a 22-cycle probe of the acceptance pattern at tt with every drawn block extracted, with the drivers schematic, and with the replica and drivers schematic | 22:26 to 22:30 |
-| P11 | `access` at ss with the read column's `RBL` and `SO` saved, for the datasheet's write and read plot | 22:43 to 22:51 |
-| X3 | `decode` and `access` at the three supply and temperature crossings, recorded in `doc/crossings.md` | 22:29 to 22:58 |
+| I | `.ci/run` on a fresh clone of commit `57af263`, with an empty HOME, on eight cores | 2026-12-24 10:43 to 11:32 |
+| H | the same on commit `f7fe5e4`, whose `PREB` waited for `RLAT`; taken back (`doc/failures.md`) | 2026-12-24 08:53 to 09:45 |
+| G | the same on commit `cb2a6bb`, before the drawn decoder, muxes and core and the dead-row backup | 2026-12-23 23:25 to 2026-12-24 00:08 |
+| P12 | `macro` at tt with the decoder and the muxes extracted, with other runs on the machine | 05:30 to 06:09, before run H |
+| P13 | `decode` at the five corners with the decoder, the muxes and every other drawn block extracted | 05:30 to 05:37, before run H |
+| P14 | `decode` at ff, 1.98 V, -40 C, the same way, with the trials of `doc/crossings.md` | 05:38 to 05:43, before run H |
+| P15 | the settings probe: 14-cycle `macro` probes and `access` runs at tt under each simulator setting, with the two planted hazards (`tools/macro_probe.py`) | 04:00 to 06:30, before run H |
+| P16 | `power`, `standby` and the model's runs from an operating point and with `uic` | 03:55 to 05:00, before run H |
+| P17 | the core's bench at tt, ss and ff while designing | 05:11 to 06:22, before run H |
+| P18 | 16-cycle `macro` probes at tt: alone, three and six side by side, the netlist of run G's commit beside this one, the decoder and muxes extracted beside schematic, and the two planted hazards on this control | 2026-12-24 07:35 to 08:27 |
+| P19 | `dead_row` at ss with `RLAT`, `PREB`, `RBL` and `SO` saved, before and after the trial of run H | 08:05 to 08:25 |
+| P20 | run H's failing reads replayed at tt in a 27-cycle deck: at the `macro` settings with each control, at a 0.1 ns step cap and at default tolerances | 09:50 to 10:35 |
 
 | Row | Limit | Figure | Kind | Run |
 |---|---|---|---|---|
-| `function_tt` | 0 errors | 0 | extracted | G |
-| `function` | 0 errors at every corner | 0 at each of tt, ss, ff, sf, fs | extracted | G |
-| `vvss_lead` | at least 0 ns | 0.77 ns at ff (tt 0.97, ss 1.38, sf 1.29, fs 1.12) | extracted | G |
-| `vvss_idle` (own row) | at most 162 mV, 10% of 1.62 V | 33.4 mV at ff (tt 25.8, ss 21.9, sf 24.9, fs 17.8) | extracted | G |
-| `q_pulses` (own row) | 0 | 0 at every corner | extracted | G |
-| `wl_glitch` (own row) | at most 162 mV | 30.5 mV at ff (tt 22.0, ss 21.3, sf 19.8, fs 17.3) | extracted | G |
-| `read_access` | at most 6 ns at ss | 3.81 ns | extracted | G |
-| `read_access_stretch` | at most 4 ns at the worst corner (stretch) | 3.81 ns at ss, met (tt 2.54, ff 1.94, sf 3.17, fs 3.10) | extracted | G |
-| `wl_glitch_access` (own row) | at most 162 mV | 39.3 mV at ff (tt 30.9, ss 28.7, sf 28.0, fs 23.6) | extracted | G |
-| `output_hold` (own row) | at least 1.0 ns at ff, 1.98 V, -40 C | 1.61 ns | extracted | G |
-| `decode_lead` (own row) | at least 0.1 ns at the five corners | 0.24 ns at ff (tt 0.29, ss 0.47, sf 0.43, fs 0.35) | schematic control and decoder | G |
-| `rbl_droop` | at most 150 mV at ff | 24.7 mV | extracted | G |
-| `column_droop` | at most 150 mV at ff, mean plus 3 sigma | 40.7 mV, 30 samples | drawn block | G |
-| `replica_margin` (own row) | at least 0 ns, mean less 3 sigma | 0.18 ns at ff, 0.28 ns at ss, 30 samples | extracted data column and replica | G |
-| `replica_trip` (own row) | 0.60 to 0.90 ns at tt | 0.77 ns | drawn block | G |
-| `coldrv_vvss_lead` | at least 0 ns at tt, ss and ff | 1.53 ns (ss 1.53, ff 1.53) | drawn block, the driver on its column | G |
-| `half_select_snm` | at least 150 mV, mean less 3 sigma | 460 mV at sf, 30 samples | cell | G |
-| `write_margin` | at least 250 mV, mean less 3 sigma | 596 mV at ss, -40 C, 30 samples | cell | G |
-| `write_margin_fs_cold` (own row) | at least 250 mV, mean less 3 sigma | 541 mV at fs, -40 C, 30 samples | cell | G |
-| `standby_current` | at most 5 uA | 0.168 uA at ff, with a stop of 10 us after a read | extracted | G |
-| `standby_current_stretch` | at most 1 uA (stretch) | 0.011 uA at tt | extracted | G |
-| `average_power` | at most 300 uW | 268 uW | extracted | G |
-| `column_area` | reported | 168.45 um2 (5.00 by 33.69 um) | drawn block | G |
-| `model_access` | within 15% of the transistors at tt | 0.7%: 2.53 ns against 2.55 ns (0.8% at ss: 3.79 against 3.82 ns) | model against extracted | G |
-| `model_read_access` (own row) | model's read access at most 6 ns at ss | 3.79 ns | model | G |
-| `bist_bench` | 0 failures | 0: a clean March C-, all six forced faults reported, the timing cases right | logic | G |
-| `bist_reset` | 0 unknown outputs | 0 | logic | G |
-| `bist_slack_slow` | at least 0 ns at `ss_100C_1v60`, 5% derate | 0.64 ns (hold; setup 10.5 ns) | routed | G |
-| `bist_slack_fast` | at least 0 ns at `ff_n40C_1v95`, 5% derate | 0.16 ns (hold; setup 12.8 ns) | routed | G |
-| `bist_route` | 0 routing, DRC and antenna violations | 0 | routed | G |
+| `function_tt` | 0 errors | 0 | extracted | I |
+| `function` | 0 errors at every corner | 0 at each of tt, ss, ff, sf, fs | extracted | I |
+| `vvss_lead` | at least 0 ns | 0.77 ns at ff (tt 0.99, ss 1.41, sf 1.29, fs 1.12) | extracted | I |
+| `vvss_idle` (own row) | at most 162 mV, 10% of 1.62 V | 34.6 mV at ff (tt 26.5, ss 22.3, sf 26.8, fs 17.7) | extracted | I |
+| `q_pulses` (own row) | 0 | 0 at every corner | extracted | I |
+| `wl_glitch` (own row) | at most 162 mV | 30.8 mV at ff (tt 23.6, ss 24.4, sf 20.7, fs 20.0) | extracted | I |
+| `read_access` | at most 6 ns at ss | 3.82 ns | extracted | I |
+| `read_access_stretch` | at most 4 ns at the worst corner (stretch) | 3.82 ns at ss, met (tt 2.54, ff 1.96, sf 3.18, fs 3.12) | extracted | I |
+| read access of the drawn core (printed, no row) | the stretch 4 ns at ss | 4.08 ns at ss, missed (tt 2.67, ff 2.04) | core | I |
+| `wl_glitch_access` (own row) | at most 162 mV | 39.7 mV at ff (tt 31.1, ss 33.1, sf 28.6, fs 24.1) | extracted | I |
+| `output_hold` (own row) | at least 1.0 ns at ff, 1.98 V, -40 C | 1.61 ns | extracted | I |
+| `decode_lead` (own row) | at least 0.1 ns at the five corners | 0.29 ns at ff (tt 0.36, ss 0.57, sf 0.51, fs 0.44) | schematic control and decoder | I |
+| `decode_lead`, decoder drawn (no row) | at least 0.1 ns | 0.124 ns at ff, the least of five corners; 0.083 ns at ff, 1.98 V, -40 C, missed | every drawn block extracted | P13, P14 |
+| `dead_row` (own row) | 0 errors: `Q` shows 1111 in a read of a dead row, each bit crossing once | 0 at every corner; `Q` 0.50 ns after the falling edge at tt (ss 0.69, ff 0.37, sf 0.62, fs 0.59) | extracted, row 5 held at `VSS` | I |
+| `dead_row_cold` (own row) | the same at ff, 1.98 V, -40 C | 0; `Q` 0.34 ns after the falling edge | extracted, row 5 held at `VSS` | I |
+| `rbl_droop` | at most 150 mV at ff | 27.9 mV | extracted | I |
+| `column_droop` | at most 150 mV at ff, mean plus 3 sigma | 40.7 mV, 30 samples | drawn block | I |
+| `replica_margin` (own row) | at least 0 ns, mean less 3 sigma | 0.18 ns at ff, 0.28 ns at ss, 30 samples | extracted data column and replica | I |
+| `replica_trip` (own row) | 0.60 to 0.90 ns at tt | 0.77 ns | drawn block | I |
+| `coldrv_vvss_lead` | at least 0 ns at tt, ss and ff | 1.53 ns (ss 1.53, ff 1.53) | drawn block, the driver on its column | I |
+| `rowdec_wl_rise` (own row) | 0.155 to 0.232 ns at tt | 0.224 ns (0.194 ns on the schematic) | drawn block | I |
+| `readmux_rlat_to_q` (own row) | 0.166 to 0.250 ns at tt | 0.244 ns (0.208 ns on the schematic) | drawn block | I |
+| `core_errors` (own row) | 0 wrong bits at tt, ss and ff | 0 at each, and no extra `Q` crossing; open, since the control is schematic | core | I |
+| `half_select_snm` | at least 150 mV, mean less 3 sigma | 460 mV at sf, 30 samples | cell | I |
+| `write_margin` | at least 250 mV, mean less 3 sigma | 596 mV at ss, -40 C, 30 samples | cell | I |
+| `write_margin_fs_cold` (own row) | at least 250 mV, mean less 3 sigma | 541 mV at fs, -40 C, 30 samples | cell | I |
+| `standby_current` | at most 5 uA | 0.170 uA at ff, with a stop of 10 us after a read | extracted | I |
+| `standby_current_stretch` | at most 1 uA (stretch) | 0.006 uA at tt | extracted | I |
+| `average_power` | at most 300 uW | 269 uW | extracted | I |
+| `column_area` | reported | 168.45 um2 (5.00 by 33.69 um) | drawn block | I |
+| core area | reported | 6,544.4 um2 (110.19 by 59.40 um), 25.56 um2 a bit | drawn | I |
+| `model_access` | within 15% of the transistors at tt | 0.8%: 2.53 ns against 2.55 ns (1.2% at ss: 3.79 against 3.84 ns) | model against extracted | I |
+| `model_read_access` (own row) | model's read access at most 6 ns at ss | 3.79 ns | model | I |
+| `bist_bench` | 0 failures | 0: a clean March C-, all six forced faults and the dead row reported, the timing cases right | logic | I |
+| `bist_reset` | 0 unknown outputs | 0 | logic | I |
+| `bist_slack_slow` | at least 0 ns at `ss_100C_1v60`, 5% derate | 0.64 ns (hold) | routed | I |
+| `bist_slack_fast` | at least 0 ns at `ff_n40C_1v95`, 5% derate | 0.16 ns (hold) | routed | I |
+| `bist_route` | 0 routing, DRC and antenna violations | 0 | routed | I |
 
-In run G all four configurations ended SIGNOFF PASS. `kensel_column`, `kensel_replica`, `kensel_coldrv` and the abutted pair are DRC clean in the kit's KLayout deck and in Magic's full rules and match LVS, and the column's planted `fault_layout` is caught by LVS. In `kensel` every row is met, and the planted `fault_cell` (caught by `write_margin_fs_cold`), `fault_model` (the replica's load drawn ten times too wide, caught by `model_read_access` at 7.52 ns) and `fault_logic` (caught by `bist_bench`) are all caught. `signoff/pending` holds no row.
+In run I `kensel`, `kensel_column`, `kensel_replica`, `kensel_coldrv`, `kensel_rowdec` and `kensel_readmux` ended SIGNOFF PASS and `kensel_core` SIGNOFF OPEN, its one open item being the `core_errors` row of `signoff/pending`. Every drawn block is DRC clean in the kit's KLayout deck and in Magic's full rules and matches LVS; the column's planted `fault_layout` is caught by LVS, and in `kensel` the planted `fault_cell`, `fault_model` and `fault_logic` are caught. Every row of the specification and every own row of `kensel` is met, the stretch rows included. Not met, and printed from `signoff/pending`: the CPU ledger, the stretch read access on the drawn core, and `decode_lead` with the decoder drawn at ff, 1.98 V, -40 C, outside CI.
 
-The read access at ss went from 4.50 ns (run F) to 3.81 ns in two of the plan's three cuts. A read's `WLEN` now comes from a read tap of its own, 0.45 ns earlier at ss, and `RLAT` reaches `Q` through two gates where it went through five, so `RDONE` to `Q` takes 0.58 ns at ss in the model's block runs. The third cut, the replica's surplus, was left: its margin at ff is 0.18 ns, mean less 3 sigma, and cutting its load would take it from the fast corner as well. At ss, 1.62 V and -40 C the access is 3.76 ns (run X3). The power rose from 238 to 268 uW at tt. The replica now discharges its bit line under every word line, in writes too, and takes 0.24 pJ of every cycle in the model's block runs, 12 uW at 50 MHz.
+The core (`signoff/kensel_core.toml`) is DRC clean in both decks and matches LVS as one cell, 6,544.4 um2 in all and 25.56 um2 a bit without the control, against 83.5 um2 a bit for the open SKY130 macro of the same 64 by 4 organisation. Its bench reads every word position and row group through single-bit and mixed words with no wrong bit and no extra `Q` crossing at tt, ss and ff, and its read access is 2.67 ns at tt, 4.08 ns at ss and 2.04 ns at ff (run I). Its row is open in `signoff/pending`: signoff holds a row whose bench simulates a block without layout open, and the control is schematic until it is drawn. The drawn core reads 0.26 ns slower at ss than the macro's configuration (3.82 ns), since the decoder's and the muxes' drawn wire slows the `WL` rise and `RLAT` to `Q`; that misses the stretch 4 ns on the drawn core (`doc/failures.md`).
 
-The `macro` bench runs 196 cycles of the acceptance pattern on the whole macro. Its time in run G, with six runs sharing eight cores, and its peak memory:
+The `macro` bench runs 197 cycles of the acceptance pattern on the whole macro. Its time in run I, with six runs sharing eight cores, and its memory:
 
 | Corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| `macro` wall time | 23 min | 22 min | 22 min | 21 min | 22 min |
-| peak memory | 3.0 GB, measured with `/usr/bin/time` at tt (run P8) | | | | |
+| `macro` wall time | 27 min | 26 min | 26 min | 26 min | 26 min |
+| ngspice's largest size | 2.9 GB at tt (run P18); memory follows the device count, and the other corners were not probed | | | | |
 
-One `macro` cycle took 7.6 s of CPU at tt with the drivers extracted (run P8: 1,498 s for 196 cycles), against 6.0 s with the columns alone in run F. In a 22-cycle probe (run P10), holding the drivers schematic saved 9% of the time and holding the replica schematic as well saved nothing more, and in `access` (run P9) lumping every coupling capacitor under 0.1 fF to ground moved the access by under 0.01% and saved no time either.
+A `macro` cycle costs 5.6 s of CPU at tt alone, 6.5 s with three runs side by side and 7.0 s with six (run P18): the runs slow each other by a quarter, which `make times` counts. With the decoder and the muxes extracted a cycle costs 2.5% more (5.72 against 5.58 s, two runs side by side, run P18), and the present netlist costs the same as that of run G's commit (6.53 against 6.50 s). Run P12's 11.6 s against 7.6 s compared runs made under different loads.
 
-Run G used 201 CPU-minutes in all, planted faults included (`make times`), against the 180 that the ledger allows, and 43 minutes of wall time on eight cores. Of those, `macro` took 111, `access` 24, `snm` 18, `model` 13, the planted faults 7, `replica` 7, `decode` 6 and `flow` 2. The ledger is not closed: the levers measured here would recover about 10 CPU-minutes from holding the drivers schematic in `macro`, and that still leaves it over, so `macro` holds every drawn block extracted. `make test` runs as many benches in parallel as the memory allows, leaving a fifth of it free, at 2.9 GB a run.
+Run I used 232.7 CPU-minutes in all, planted faults included (`make times`), against the 180 that the ledger allows, and 49 minutes of wall time on eight cores. Of those, `macro` took 130, `access` 27, `snm` 19, `model` 11, the core's configuration 8, `decode` 8, `replica` 6, the planted faults 5, `dead_row` 5, `power` 4, `droop` 3, `standby` 3 and `flow` 2; the five drawn blocks' configurations took 1 together. On a machine of two cores the same run should take about 219 CPU-minutes: a clone of commit `49dcdf8` held to two cores took 172 CPU-minutes and 90.4 minutes where eight cores took 183, since two runs side by side slow each other less; at about 115 minutes of wall time it would come within 5 minutes of CI's 120. The ledger is not closed. What was tried: `uic` in place of the operating point in `power`, `standby` and the model's runs (run P16, three to eight minutes a run); every simulator setting of the settings probe (run P15), of which none cheaper than the present ones keeps the planted hazards flagged and the figures within 1%, and the present ones already move two figures by more than that; and holding the decoder and the muxes schematic in `macro`. What is left is `macro`'s pattern, which the plan keeps whole, and the locked rows' corners and samples. `make test` runs as many benches in parallel as the memory allows, leaving a fifth of it free, at 2.9 GB a run.
 
 ## Using it
 

@@ -49,7 +49,7 @@ The read access at ss, 1.62 V and -40 C is 3.76 ns, inside the 4.0 ns that the p
 
 ## The drawn decoder
 
-Run P14 ran `decode` at `ff_cold_high` with the decoder, the columns, the replica, the drivers and the muxes extracted at nominal wiring and the control schematic, 2026-12-24 05:38 to 05:43, on the sources of run H but for the trial in its second line. The other crossings were not run again.
+Run P14 ran `decode` at `ff_cold_high` with the decoder, the columns, the replica, the drivers and the muxes extracted at nominal wiring and the control schematic, 2026-12-24 05:38 to 05:43, on the sources of run I but for the trial in its second line. The other crossings were not run again.
 
 | `decode` at `ff_cold_high` | `decode_lead_ns` | `wl_glitch_mv` |
 |---|---|---|

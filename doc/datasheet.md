@@ -86,8 +86,13 @@ Each figure names what was simulated. *Extracted*: the whole macro with the sixt
 | `bist_route` | 0 violations | 0 | routed | G |
 | `column_area` | reported | 168.45 um2 (5.00 by 33.69 um) | drawn | G |
 | `kensel_replica.area_um2`, `kensel_coldrv.area_um2` | reported | 181.83 um2 (5.00 by 36.37 um), 81.78 um2 (5.00 by 16.36 um) | drawn | G |
+| `dead_row`, `dead_row_cold` (own) | `Q` shows 1111 in a read of a dead row, each bit crossing once | 0 errors at the five corners and at ff, 1.98 V, -40 C; `Q` 0.34 to 0.69 ns after the falling edge | extracted, one `WL` held at `VSS` | I |
+| `rowdec_wl_rise`, `readmux_rlat_to_q` (own) | 0.155 to 0.232 ns, 0.166 to 0.250 ns at tt | 0.224 ns, 0.244 ns | drawn | I |
+| `core_errors` (own) | 0 at tt, ss and ff | 0; open until the control is drawn | core, control schematic | I |
+| read access of the drawn core | 4 ns at ss (stretch) | 4.08 ns at ss, missed | core, control schematic | I |
+| `kensel_rowdec.area_um2`, `kensel_readmux.area_um2`, `kensel_core.area_um2` | reported | 846.97 um2, 75.60 um2, 6,544.4 um2 (25.56 um2 a bit) | drawn | I |
 
-Every row is met, the stretch rows included, and nothing is pending. The standby figure at ff includes a stop of 10 us after a read, whose current at its end is within 1% of its start.
+Rows marked G come from run G, before the dead-row backup and the drawn decoder, muxes and core; run I, on the present design, gives each of them again within a few percent (the README's results). Every row of the macro is met, the stretch rows included. The core's row is open until the control is drawn, and the stretch access misses on the drawn core. The standby figure at ff includes a stop of 10 us after a read, whose current at its end is within 1% of its start.
 
 The macro has no feedback amplifier and no self-biased block: the sense stages are skewed inverters and the only loops are latches. So no stability or start-up figure applies.
 
