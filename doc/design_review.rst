@@ -415,7 +415,7 @@ the CPU ledger was reviewed before it was built.
      - Each setting was judged on a 14-cycle ``macro`` probe with planted copies of the two
        first-cut hazards (``RLAT`` on ``WLEN`` alone; ``WEN`` on ``CK``). Both plants are
        flagged at the present settings (8 ``Q`` pulses; 1.87 V on an idle ``VVSS``), and
-       again on the control as built, with its backup and ``PREB`` on ``RLAT`` (10 ``Q``
+       again on run H's control, with the backup and ``PREB`` on ``RLAT`` (10 ``Q``
        pulses; 1.85 V, run P18). The
        present settings move ``vvss_lead`` by 7% and ``wl_glitch`` by 18% against default
        tolerances; a setting within 0.2% costs 15.3 s a cycle against 8.7 s. Not fixed:

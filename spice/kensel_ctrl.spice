@@ -190,7 +190,8 @@ XMP_WWLEN WWLEN WWLEN_N VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.
 
 * RLAT: RDEN and (RDONE and WLEN, or CKB and WLEN_DELAY). RDONE, the replica's sense output,
 * arrives last. The second term is the backup for a row whose WL never rises: it opens the
-* latch at the falling edge and closes it two stages before PREB falls.
+* latch at the falling edge and closes it when WLEN_DELAY falls, about as PREB falls (0.32 ns
+* after it at ss), so SO must turn before Q can move.
 * RLATB opens the read muxes' latch pfets a gate ahead of RLAT.
 XMN_RLAT_DONE RLATB RDONE RLAT_STACK1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.21 pd=4.58 ps=2.21 $ drives RLATB, 30 fF
 XMN_RLAT_WLEN RLAT_STACK1 WLEN RLAT_STACK0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.21 as=0.21 pd=2.21 ps=2.21
@@ -205,8 +206,7 @@ XMP_RLAT_DELAY RLATB WLEN_DELAY RLAT_PULL VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0
 XMN_RLAT RLAT RLATB VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ drives 30 fF
 XMP_RLAT RLAT RLATB VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.73 as=0.73 pd=5.62 ps=5.62
 
-* PREB: CLK or WLEN delayed by four stages, so that it falls after every word line and after
-* the backup term of RLAT has closed the output latch
+* PREB: CLK or WLEN delayed by four stages, so that it falls after every word line
 XMN_WLEN_DELAY1 WLEN_DELAY1 WLEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, for delay
 XMP_WLEN_DELAY1 WLEN_DELAY1 WLEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMN_WLEN_DELAY2 WLEN_DELAY WLEN_DELAY1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, for delay

@@ -132,7 +132,7 @@ Each figure is marked by what was simulated. **Extracted**: the whole macro with
 | P15 | the settings probe: 14-cycle `macro` probes and `access` runs at tt under each simulator setting, with the two planted hazards (`tools/macro_probe.py`) | 04:00 to 06:30, before run H |
 | P16 | `power`, `standby` and the model's runs from an operating point and with `uic` | 03:55 to 05:00, before run H |
 | P17 | the core's bench at tt, ss and ff while designing | 05:11 to 06:22, before run H |
-| P18 | 16-cycle `macro` probes at tt: alone, three and six side by side, the netlist of run G's commit beside this one, the decoder and muxes extracted beside schematic, and the two planted hazards on this control | 2026-12-24 07:35 to 08:27 |
+| P18 | 16-cycle `macro` probes at tt: alone, three and six side by side, the netlist of run G's commit beside this one, the decoder and muxes extracted beside schematic, and the two planted hazards on run H's control | 2026-12-24 07:35 to 08:27 |
 | P19 | `dead_row` at ss with `RLAT`, `PREB`, `RBL` and `SO` saved, before and after the trial of run H | 08:05 to 08:25 |
 | P20 | run H's failing reads replayed at tt in a 27-cycle deck: at the `macro` settings with each control, at a 0.1 ns step cap and at default tolerances | 09:50 to 10:35 |
 

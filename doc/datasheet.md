@@ -92,7 +92,7 @@ Each figure names what was simulated. *Extracted*: the whole macro with the sixt
 | read access of the drawn core | 4 ns at ss (stretch) | 4.08 ns at ss, missed | core, control schematic | I |
 | `kensel_rowdec.area_um2`, `kensel_readmux.area_um2`, `kensel_core.area_um2` | reported | 846.97 um2, 75.60 um2, 6,544.4 um2 (25.56 um2 a bit) | drawn | I |
 
-Rows marked G come from run G, before the dead-row backup and the drawn decoder, muxes and core; run I, on the present design, gives each of them again within a few percent (the README's results). Every row of the macro is met, the stretch rows included. The core's row is open until the control is drawn, and the stretch access misses on the drawn core. The standby figure at ff includes a stop of 10 us after a read, whose current at its end is within 1% of its start.
+Rows marked G come from run G, before the dead-row backup and the drawn decoder, muxes and core; the README's results give run I's figure for each on the present design, which moved most for `decode_lead` (0.29 ns at ff) and the standby current at tt (0.006 uA). Every row of the macro is met, the stretch rows included. The core's row is open until the control is drawn, and the stretch access misses on the drawn core. The standby figure at ff includes a stop of 10 us after a read, whose current at its end is within 1% of its start.
 
 The macro has no feedback amplifier and no self-biased block: the sense stages are skewed inverters and the only loops are latches. So no stability or start-up figure applies.
 

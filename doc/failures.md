@@ -200,7 +200,7 @@ Not fixed: the crossing is written down in `doc/crossings.md` and the README wit
 
 ## The present simulator settings move the macro's figures by more than 1%
 
-A 14-cycle `macro` probe at tt (run P15, `tools/macro_probe.py`) judged each simulator setting against default tolerances with Gear's method, with planted copies of the first cut's two hazards: `RLAT` on `WLEN` alone (8 `Q` pulses) and the write window on `CK` (1.87 V on an idle column's `VVSS`). Both are flagged at every setting tried, and again on the control as built (run P18: 10 `Q` pulses; 1.85 V). But the present settings move `vvss_lead` by 7.4% and `wl_glitch` by 18% against the reference, since a 0.25 ns bump is resolved with points 160 ps apart instead of 60 ps, and every looser candidate (a 2 ns step cap, `chgtol`, `trtol` of 40, `reltol` of 3e-3, looser `vntol` and `abstol`) moves them further; at `reltol` of 3e-3 the planted read even resolved the other way. The cheapest setting within 1% (the reference with `bypass`, `vntol` and `abstol`) costs 15.3 s of CPU a cycle against 8.7 s, about 84 more CPU-minutes over five corners. The reference itself is 5% from a run at `reltol` of 1e-5 on `wl_glitch`. `access`'s present settings move its access by 0.8% and its glitch by 1.6% against a tighter reference, and no cheaper candidate passes.
+A 14-cycle `macro` probe at tt (run P15, `tools/macro_probe.py`) judged each simulator setting against default tolerances with Gear's method, with planted copies of the first cut's two hazards: `RLAT` on `WLEN` alone (8 `Q` pulses) and the write window on `CK` (1.87 V on an idle column's `VVSS`). Both are flagged at every setting tried, and again on run H's control, with `PREB` on `RLAT` (run P18: 10 `Q` pulses; 1.85 V). But the present settings move `vvss_lead` by 7.4% and `wl_glitch` by 18% against the reference, since a 0.25 ns bump is resolved with points 160 ps apart instead of 60 ps, and every looser candidate (a 2 ns step cap, `chgtol`, `trtol` of 40, `reltol` of 3e-3, looser `vntol` and `abstol`) moves them further; at `reltol` of 3e-3 the planted read even resolved the other way. The cheapest setting within 1% (the reference with `bypass`, `vntol` and `abstol`) costs 15.3 s of CPU a cycle against 8.7 s, about 84 more CPU-minutes over five corners. The reference itself is 5% from a run at `reltol` of 1e-5 on `wl_glitch`. `access`'s present settings move its access by 0.8% and its glitch by 1.6% against a tighter reference, and no cheaper candidate passes.
 
 They also flipped the output latch of a control that reads right at tighter settings (the race above, run P20).
 
