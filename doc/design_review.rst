@@ -429,3 +429,9 @@ the CPU ledger was reviewed before it was built.
        itself, and reads 0000 in another row and then the dead row.
      - ``dead_row`` at every corner and at ff, -40 C (run I); the model's fixed word
        equals the bench's, a unit test.
+   * - 38
+     - The documents gave figures with the decoder and muxes schematic as the part's, and
+       left out that the ``power`` bench's writes flip no cell.
+     - moderate
+     - tACC is the core's; the other rows name their netlist and data.
+     - Run I.

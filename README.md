@@ -2,7 +2,7 @@
 
 Kensel is a 256-bit synchronous SRAM macro for SKY130: 64 words of 4 bits in a 16 by 16 array of cross-point 8T cells, running at 50 MHz from 1.8 V, meant as the scratchpad beside a microcontroller's CPU. The four bits of a word sit four columns apart, so an upset of up to four adjacent cells hits each word at most once and stays correctable. The cross-point cell makes that interleaving possible: its write word lines run along the columns, so the cells of the selected row that are not written only see a read.
 
-Every transistor is an `nfet_01v8` or a `pfet_01v8` in hand-written SPICE, with junction areas. Everything but the control is drawn with `klayout.db` scripts: the bit column, the replica column, the column driver, the row decoder and the read mux, each with DRC, LVS and a row of its own, and the core, which abuts them all and passes DRC and LVS as one cell, 2,999 of the macro's 3,411 devices. Every macro bench simulates sixteen extracted columns, the extracted replica and sixteen extracted drivers; the row decoder and the read muxes stay schematic there, without wire, since the CPU ledger has no room for them, and are judged drawn in their own configurations and in the core's. The control is still schematic, with estimated wire loads.
+Every transistor is an `nfet_01v8` or a `pfet_01v8` in hand-written SPICE, with junction areas. Everything but the control is drawn with `klayout.db` scripts: the bit column, the replica column, the column driver, the row decoder and the read mux, each with DRC, LVS and a row of its own, and the core, which abuts them all and passes DRC and LVS as one cell, 2,999 of the macro's 3,411 devices. Every macro bench simulates sixteen extracted columns, the extracted replica and sixteen extracted drivers; the row decoder and the read muxes stay schematic there, without wire, since the CPU ledger has no room for them, and are judged drawn in their own configurations and in the core's. Where the macro's figures and the core's differ, the core's are the part's. The control is still schematic, with estimated wire loads.
 
 For chip simulation there is an event-driven SystemVerilog model, `model/kensel_macro.sv`, whose read access and energies come from block runs at the same corner, and a March C- self-test controller, `rtl/kensel_bist.sv`, that runs on the model in Icarus and goes through the stock OpenROAD flow on sky130hd. The datasheet is `doc/datasheet.md`.
 
@@ -89,7 +89,7 @@ Inputs must be stable from 1.0 ns before to 0.1 ns after each rising edge of `CL
 
 `model/kensel_macro.sv` has the macro's ports and no supply pins. A rising edge of `CLK` with `CE` high samples the inputs; a write stores `D`, and a read holds the old `Q` for `OUTPUT_HOLD_NS`, drives it unknown, and shows the stored word from `ACCESS_NS` after the edge. The model checks setup and hold in its own code, since Icarus skips `specify` blocks, and an input that moves inside the window, or is unknown in a cycle that may be enabled, makes the word or `Q` unknown. A change of `CLK` that may be a rising edge (0 to X or Z, or X or Z to 1) makes `Q` and every word that may be written unknown when `CE` may be high, and is not counted as a cycle; a fall through X or Z is no edge. A read of a row whose word line never rises (a row in `dead_rows`, which no good macro has) shows `DEAD_WORD` from `BACKUP_NS` after the falling edge, as the output latch's backup does. It counts read, write and idle cycles, and its task `report` prints their energy and the leakage since time 0.
 
-| Parameter | Meaning | tt | ss |
+| Parameter | Meaning | tt, run I | ss, run I |
 |---|---|---|---|
 | `ACCESS_NS` | clock edge to valid `Q` in a read | 2.54 | 3.79 |
 | `OUTPUT_HOLD_NS` | `Q` holds its old word this long | 2.38 | 3.55 |
@@ -98,7 +98,7 @@ Inputs must be stable from 1.0 ns before to 0.1 ns after each rising edge of `CL
 | `LEAKAGE_UW` | leakage power, an estimate (see the datasheet) | 0.027 | 0.013 |
 | `BACKUP_NS`, `DEAD_WORD` | falling edge to `Q`, and the word shown, in a read of a dead row | 0.5, 1111 | 0.5, 1111 |
 
-The `model` bench makes these numbers at each corner it runs. It times the read path in three block runs: `kensel_ctrl` with its next stages (clock to `WLEN`), the row decoder with half of the array, the replica and the read-mux loads (`WLEN` to `WL` to `RDONE`, checking that every data sense output has risen first), and `kensel_ctrl` again with the read muxes and the `Q` loads (`RDONE` through `RLAT`, the mux and the latch to `Q`). Each run replays the waveforms of the run before it as sources, and each block's energy comes from its own supply. The bench then runs the model in Icarus on alternating writes and reads, and the whole macro on five reads of a preset array, and prints the model's access, the transistors' access and `access_error_pct`.
+The `model` bench makes these numbers at each corner it runs. It times the read path in three block runs: `kensel_ctrl` with its next stages (clock to `WLEN`), the row decoder with half of the array, the replica and the read-mux loads (`WLEN` to `WL` to `RDONE`, checking that every data sense output has risen first), and `kensel_ctrl` again with the read muxes and the `Q` loads (`RDONE` through `RLAT`, the mux and the latch to `Q`). Each run replays the waveforms of the run before it as sources, and each block's energy comes from its own supply. The bench then runs the model in Icarus on alternating writes and reads, and the whole macro on five reads of a preset array, and prints the model's access, the transistors' access and `access_error_pct`. The block runs and the whole macro there hold the decoder and the muxes schematic without wire, so `model_access` compares the model with that macro. The model is faster than the drawn core, 2.54 against 2.67 ns at tt and 3.79 against 4.08 ns at ss (run I), and its energies leave out the drawn decoder's and muxes' wire and fall short of the transistors' power.
 
 ## Self-test controller
 
@@ -119,7 +119,7 @@ The `bist` bench runs it on the model in Icarus through a 0.3 ns clock-to-output
 
 ## Results
 
-Each figure is marked by what was simulated. **Extracted**: the whole macro with the sixteen bit columns, the replica column and the sixteen column drivers drawn and extracted, and the row decoder, the read muxes and the control schematic; every macro bench runs this way in CI. **Core**: the core drawn and extracted as one cell, every block but the control, driven by the control schematic. **Schematic**: the blocks from their SPICE netlists. **Cell**: the cell's netlist alone, or with one extracted column for the transient half-select case. **Drawn block**: the block's own configuration, on its extracted netlist alone. The runs:
+Each figure is marked by what was simulated. **Extracted**: the whole macro with the sixteen bit columns, the replica column and the sixteen column drivers drawn and extracted, the row decoder and the read muxes schematic without wire, and the control schematic with estimated wire; every macro bench runs this way in CI. **Core**: the core drawn and extracted as one cell, every block but the control, driven by the control schematic. **Schematic**: the blocks from their SPICE netlists. **Cell**: the cell's netlist alone, or with one extracted column for the transient half-select case. **Drawn block**: the block's own configuration, on its extracted netlist alone. The runs:
 
 | Run | What | When |
 |---|---|---|
@@ -144,9 +144,8 @@ Each figure is marked by what was simulated. **Extracted**: the whole macro with
 | `vvss_idle` (own row) | at most 162 mV, 10% of 1.62 V | 34.6 mV at ff (tt 26.5, ss 22.3, sf 26.8, fs 17.7) | extracted | I |
 | `q_pulses` (own row) | 0 | 0 at every corner | extracted | I |
 | `wl_glitch` (own row) | at most 162 mV | 30.8 mV at ff (tt 23.6, ss 24.4, sf 20.7, fs 20.0) | extracted | I |
-| `read_access` | at most 6 ns at ss | 3.82 ns | extracted | I |
-| `read_access_stretch` | at most 4 ns at the worst corner (stretch) | 3.82 ns at ss, met (tt 2.54, ff 1.96, sf 3.18, fs 3.12) | extracted | I |
-| read access of the drawn core (printed, no row) | the stretch 4 ns at ss | 4.08 ns at ss, missed (tt 2.67, ff 2.04) | core | I |
+| `read_access` | at most 6 ns at ss | 4.08 ns on the core; 3.82 ns with the decoder and muxes schematic | core; extracted | I |
+| `read_access_stretch` | at most 4 ns at the worst corner (stretch) | 4.08 ns at ss on the core, missed (tt 2.67, ff 2.04); 3.82 ns with the decoder and muxes schematic (tt 2.54, ff 1.96, sf 3.18, fs 3.12) | core; extracted | I |
 | `wl_glitch_access` (own row) | at most 162 mV | 39.7 mV at ff (tt 31.1, ss 33.1, sf 28.6, fs 24.1) | extracted | I |
 | `output_hold` (own row) | at least 1.0 ns at ff, 1.98 V, -40 C | 1.61 ns | extracted | I |
 | `decode_lead` (own row) | at least 0.1 ns at the five corners | 0.29 ns at ff (tt 0.36, ss 0.57, sf 0.51, fs 0.44) | schematic control and decoder | I |
@@ -164,12 +163,12 @@ Each figure is marked by what was simulated. **Extracted**: the whole macro with
 | `half_select_snm` | at least 150 mV, mean less 3 sigma | 460 mV at sf, 30 samples | cell | I |
 | `write_margin` | at least 250 mV, mean less 3 sigma | 596 mV at ss, -40 C, 30 samples | cell | I |
 | `write_margin_fs_cold` (own row) | at least 250 mV, mean less 3 sigma | 541 mV at fs, -40 C, 30 samples | cell | I |
-| `standby_current` | at most 5 uA | 0.170 uA at ff, with a stop of 10 us after a read | extracted | I |
-| `standby_current_stretch` | at most 1 uA (stretch) | 0.006 uA at tt | extracted | I |
-| `average_power` | at most 300 uW | 269 uW | extracted | I |
+| `standby_current` | at most 5 uA | 0.170 uA at ff, with a stop of 10 us after a read; without the drawn decoder's and muxes' junctions, which add leakage | extracted | I |
+| `standby_current_stretch` | at most 1 uA (stretch) | 0.006 uA at tt, the same way | extracted | I |
+| `average_power` | at most 300 uW | 269 uW on the `power` bench's data: every accessed word holds 0000 and every write stores 0000, so all 16 bit lines of the row fall in every cycle and no cell flips | extracted | I |
 | `column_area` | reported | 168.45 um2 (5.00 by 33.69 um) | drawn block | I |
 | core area | reported | 6,544.4 um2 (110.19 by 59.40 um), 25.56 um2 a bit | drawn | I |
-| `model_access` | within 15% of the transistors at tt | 0.8%: 2.53 ns against 2.55 ns (1.2% at ss: 3.79 against 3.84 ns) | model against extracted | I |
+| `model_access` | within 15% of the transistors at tt | 0.8%: 2.53 ns against 2.55 ns (1.2% at ss: 3.79 against 3.84 ns), against the macro with the decoder and muxes schematic; the core takes 2.67 ns (4.08 ns at ss) | model against extracted | I |
 | `model_read_access` (own row) | model's read access at most 6 ns at ss | 3.79 ns | model | I |
 | `bist_bench` | 0 failures | 0: a clean March C-, all six forced faults and the dead row reported, the timing cases right | logic | I |
 | `bist_reset` | 0 unknown outputs | 0 | logic | I |
@@ -177,7 +176,7 @@ Each figure is marked by what was simulated. **Extracted**: the whole macro with
 | `bist_slack_fast` | at least 0 ns at `ff_n40C_1v95`, 5% derate | 0.16 ns (hold) | routed | I |
 | `bist_route` | 0 routing, DRC and antenna violations | 0 | routed | I |
 
-In run I `kensel`, `kensel_column`, `kensel_replica`, `kensel_coldrv`, `kensel_rowdec` and `kensel_readmux` ended SIGNOFF PASS and `kensel_core` SIGNOFF OPEN, its one open item being the `core_errors` row of `signoff/pending`. Every drawn block is DRC clean in the kit's KLayout deck and in Magic's full rules and matches LVS; the column's planted `fault_layout` is caught by LVS, and in `kensel` the planted `fault_cell`, `fault_model` and `fault_logic` are caught. Every row of the specification and every own row of `kensel` is met, the stretch rows included. Not met, and printed from `signoff/pending`: the CPU ledger, the stretch read access on the drawn core, and `decode_lead` with the decoder drawn at ff, 1.98 V, -40 C, outside CI.
+In run I `kensel`, `kensel_column`, `kensel_replica`, `kensel_coldrv`, `kensel_rowdec` and `kensel_readmux` ended SIGNOFF PASS and `kensel_core` SIGNOFF OPEN, its one open item being the `core_errors` row of `signoff/pending`. Every drawn block is DRC clean in the kit's KLayout deck and in Magic's full rules and matches LVS; the column's planted `fault_layout` is caught by LVS, and in `kensel` the planted `fault_cell`, `fault_model` and `fault_logic` are caught. Every binding row of the specification and every own row of `kensel` is met. Writes that flip bits cost more than the `power` bench's: with every write flipping its four bits and every read discharging all 16 bit lines, the average power exceeds 300 uW, in runs with the decoder and muxes drawn made outside the project's benches; no bench of the project runs that data. Not met, and printed from `signoff/pending`: the CPU ledger, the stretch read access on the drawn core (4.08 ns at ss), and `decode_lead` with the decoder drawn at ff, 1.98 V, -40 C, outside CI.
 
 The core (`signoff/kensel_core.toml`) is DRC clean in both decks and matches LVS as one cell, 6,544.4 um2 in all and 25.56 um2 a bit without the control, against 83.5 um2 a bit for the open SKY130 macro of the same 64 by 4 organisation. Its bench reads every word position and row group through single-bit and mixed words with no wrong bit and no extra `Q` crossing at tt, ss and ff, and its read access is 2.67 ns at tt, 4.08 ns at ss and 2.04 ns at ff (run I). Its row is open in `signoff/pending`: signoff holds a row whose bench simulates a block without layout open, and the control is schematic until it is drawn. The drawn core reads 0.26 ns slower at ss than the macro's configuration (3.82 ns), since the decoder's and the muxes' drawn wire slows the `WL` rise and `RLAT` to `Q`; that misses the stretch 4 ns on the drawn core (`doc/failures.md`).
 

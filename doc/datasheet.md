@@ -1,6 +1,6 @@
 # Kensel datasheet
 
-Kensel is a 256-bit synchronous SRAM macro for SKY130, organised as 64 words of 4 bits and clocked at up to 50 MHz from 1.62 to 1.98 V. It is meant as the scratchpad beside a microcontroller's CPU. The 16 by 16 array uses cross-point 8T cells, whose write word lines run along the columns, so the four bits of a word can sit four columns apart: an upset of up to four adjacent cells hits each word at most once. Every transistor is an `nfet_01v8` or a `pfet_01v8`. Everything but the control is drawn, 2,999 of the macro's 3,411 devices, and abuts into one core cell. The macro's figures come from sixteen extracted columns, the extracted replica and sixteen extracted drivers, with the row decoder, the read muxes and the control schematic; the core's figures come from every block but the control extracted.
+Kensel is a 256-bit synchronous SRAM macro for SKY130, organised as 64 words of 4 bits and clocked at up to 50 MHz from 1.62 to 1.98 V. It is meant as the scratchpad beside a microcontroller's CPU. The 16 by 16 array uses cross-point 8T cells, whose write word lines run along the columns, so the four bits of a word can sit four columns apart: an upset of up to four adjacent cells hits each word at most once. Every transistor is an `nfet_01v8` or a `pfet_01v8`. Everything but the control is drawn, 2,999 of the macro's 3,411 devices, and abuts into one core cell. The macro's figures come from sixteen extracted columns, the extracted replica and sixteen extracted drivers, with the row decoder and the read muxes schematic without wire and the control schematic with estimated wire; the core's figures come from every block but the control extracted. Where the two differ, the core's figure is the part's.
 
 The views are the transistor netlist (`spice/kensel_macro.spice`), the drawn blocks and the core (`layout/kensel_*.py`, core netlist `spice/kensel_core.spice`), an event-driven SystemVerilog model (`model/kensel_macro.sv`) and a March C- self-test controller (`rtl/kensel_bist.sv`).
 
@@ -34,7 +34,7 @@ The views are the transistor netlist (`spice/kensel_macro.spice`), the drawn blo
 | Clock high and low time | | 10 | 10 | | ns | every bench runs a 50% duty; no other was simulated |
 | Input setup to the rising edge | tS | 1.0 | | | ns | specification; the benches change every input at this limit |
 | Input hold after the rising edge | tH | 0.1 | | | ns | specification; the benches change every input at this limit |
-| Read access, clock edge to `Q` | tACC | | 2.54 | 3.81 | ns | extracted, run G |
+| Read access, clock edge to `Q` | tACC | | 2.67 | 4.08 | ns | core, run I; each `Q` loaded with a `sky130_fd_sc_hd__dfxtp_1` D input and 20 fF |
 | `Q` holds its old word after the edge | tOH | 1.61 | 2.39 | 3.58 | ns | extracted, run G; the minimum at ff, 1.98 V and -40 C |
 
 `Q` changes only in a read, once, between tOH and tACC. Inputs that move inside the setup and hold window, or that are unknown in a cycle that may be enabled, make the addressed word (every word, for an unknown address in a write) or `Q` unknown in the model. A change of `CLK` that may be a rising edge (0 to X or Z, or X or Z to 1) makes `Q` and every word that may be written unknown in the model when `CE` may be high, and is not counted as a cycle; a fall through X or Z is no edge.
@@ -52,7 +52,7 @@ tOH is the earliest time at which any bit of `Q` leaves a band of 10% of VDD aro
 
 ## Results
 
-Each figure names what was simulated. *Extracted*: the whole macro with the sixteen bit columns, the replica column and the sixteen column drivers drawn and extracted, the rest schematic with estimated wire. *Schematic*: every block from its netlist. *Cell*: the cell netlist alone, or with one extracted column. *Model*: the event-driven model with parameters from block runs at the same corner. *Logic* and *routed*: the controller in Icarus and after the OpenROAD flow. Run G is `.ci/run` on a fresh clone; the README lists the runs.
+Each figure names what was simulated. *Extracted*: the whole macro with the sixteen bit columns, the replica column and the sixteen column drivers drawn and extracted, the row decoder and the read muxes schematic without wire, and the control schematic with estimated wire. *Core*: the core drawn and extracted as one cell, every block but the control, driven by the control schematic. *Schematic*: every block from its netlist. *Cell*: the cell netlist alone, or with one extracted column. *Model*: the event-driven model with parameters from block runs at the same corner. *Logic* and *routed*: the controller in Icarus and after the OpenROAD flow. Runs G and I are `.ci/run` on a fresh clone; the README lists the runs.
 
 | Row | Limit | Figure | Kind | Run |
 |---|---|---|---|---|
@@ -61,8 +61,8 @@ Each figure names what was simulated. *Extracted*: the whole macro with the sixt
 | `vvss_idle` (own) | at most 162 mV | 33.4 mV at ff | extracted | G |
 | `q_pulses` (own) | 0 | 0 at every corner | extracted | G |
 | `wl_glitch` (own) | at most 162 mV | 30.5 mV at ff | extracted | G |
-| `read_access` | at most 6 ns at ss | 3.81 ns | extracted | G |
-| `read_access_stretch` | at most 4 ns at the worst corner (stretch) | 3.81 ns at ss | extracted | G |
+| `read_access` | at most 6 ns at ss | 4.08 ns on the core; 3.82 ns with the decoder and muxes schematic | core; extracted | I |
+| `read_access_stretch` | at most 4 ns at the worst corner (stretch) | 4.08 ns at ss on the core, missed; 3.82 ns with the decoder and muxes schematic | core; extracted | I |
 | `wl_glitch_access` (own) | at most 162 mV | 39.3 mV at ff | extracted | G |
 | `output_hold` (own) | at least 1.0 ns at ff, 1.98 V, -40 C | 1.61 ns | extracted | G |
 | `decode_lead` (own) | at least 0.1 ns | 0.24 ns at ff, the least of five corners | schematic | G |
@@ -74,11 +74,11 @@ Each figure names what was simulated. *Extracted*: the whole macro with the sixt
 | `half_select_snm` | at least 150 mV, mean less 3 sigma | 460 mV at sf, 30 samples | cell | G |
 | `write_margin` | at least 250 mV at ss, -40 C | 596 mV, 30 samples | cell | G |
 | `write_margin_fs_cold` (own) | at least 250 mV at fs, -40 C | 541 mV, 30 samples | cell | G |
-| `standby_current` | at most 5 uA at ff | 0.168 uA | extracted | G |
-| `standby_current_stretch` | at most 1 uA at tt (stretch) | 0.011 uA | extracted | G |
-| `average_power` | at most 300 uW at tt | 268 uW | extracted | G |
-| `model_access` | within 15% of the transistors at tt | 0.7% (2.53 ns against 2.55 ns) | model | G |
-| `model_read_access` (own) | at most 6 ns at ss | 3.79 ns (0.8% from the transistors) | model | G |
+| `standby_current` | at most 5 uA at ff | 0.170 uA, without the drawn decoder's and muxes' junctions | extracted | I |
+| `standby_current_stretch` | at most 1 uA at tt (stretch) | 0.006 uA, the same way | extracted | I |
+| `average_power` | at most 300 uW at tt | 269 uW, on data whose writes flip no cell (see Energy) | extracted | I |
+| `model_access` | within 15% of the transistors at tt | 0.8% (2.53 ns against 2.55 ns) from the macro with the decoder and muxes schematic; the core takes 2.67 ns | model | I |
+| `model_read_access` (own) | at most 6 ns at ss | 3.79 ns (1.2% from the macro with the decoder and muxes schematic; the core takes 4.08 ns) | model | I |
 | `bist_bench` | 0 failures | 0 | logic | G |
 | `bist_reset` | 0 unknown outputs | 0 | logic | G |
 | `bist_slack_slow` | at least 0 ns at ss, 100 C, 1.60 V | 0.64 ns | routed | G |
@@ -89,18 +89,17 @@ Each figure names what was simulated. *Extracted*: the whole macro with the sixt
 | `dead_row`, `dead_row_cold` (own) | `Q` shows 1111 in a read of a dead row, each bit crossing once | 0 errors at the five corners and at ff, 1.98 V, -40 C; `Q` 0.34 to 0.69 ns after the falling edge | extracted, one `WL` held at `VSS` | I |
 | `rowdec_wl_rise`, `readmux_rlat_to_q` (own) | 0.155 to 0.232 ns, 0.166 to 0.250 ns at tt | 0.224 ns, 0.244 ns | drawn | I |
 | `core_errors` (own) | 0 at tt, ss and ff | 0; open until the control is drawn | core, control schematic | I |
-| read access of the drawn core | 4 ns at ss (stretch) | 4.08 ns at ss, missed | core, control schematic | I |
 | `kensel_rowdec.area_um2`, `kensel_readmux.area_um2`, `kensel_core.area_um2` | reported | 846.97 um2, 75.60 um2, 6,544.4 um2 (25.56 um2 a bit) | drawn | I |
 
-Rows marked G come from run G, before the dead-row backup and the drawn decoder, muxes and core; the README's results give run I's figure for each on the present design, which moved most for `decode_lead` (0.29 ns at ff) and the standby current at tt (0.006 uA). Every row of the macro is met, the stretch rows included. The core's row is open until the control is drawn, and the stretch access misses on the drawn core. The standby figure at ff includes a stop of 10 us after a read, whose current at its end is within 1% of its start.
+Rows marked G come from run G, before the dead-row backup and the drawn decoder, muxes and core; the README's results give run I's figure for each on the present design, which moved most for `decode_lead` (0.29 ns at ff). Every binding row is met. The stretch read access is missed on the core, 4.08 ns at ss, and the core's own row is open until the control is drawn. The standby figure at ff includes a stop of 10 us after a read, whose current at its end is within 1% of its start.
 
 The macro has no feedback amplifier and no self-biased block: the sense stages are skewed inverters and the only loops are latches. So no stability or start-up figure applies.
 
 ## Energy
 
-The model bench takes each block's energy from its supply current in block runs at the corner, with the read rows holding a word and its inverse, so half of the bit lines discharge in a read. Its leakage comes from the same blocks held with the clock stopped, and is an estimate: the control block's part depends on the states that its flip-flops take in that run. The binding standby figure is the `standby` bench's, 0.011 uA at tt and 0.168 uA at ff, with the whole macro's clock stopped after real cycles.
+The model bench takes each block's energy from its supply current in block runs at the corner, with the read rows holding a word and its inverse, so half of the bit lines discharge in a read. Its leakage comes from the same blocks held with the clock stopped, and is an estimate: the control block's part depends on the states that its flip-flops take in that run. The binding standby figure is the `standby` bench's, 0.006 uA at tt and 0.170 uA at ff (run I), with the whole macro's clock stopped after real cycles and the decoder and muxes schematic; their drawn junctions add leakage that it leaves out.
 
-| Per cycle | tt | ss | Unit |
+| Per cycle, run G | tt | ss | Unit |
 |---|---|---|---|
 | Read | 3.56 | 2.90 | pJ |
 | Write | 6.16 | 5.03 | pJ |
@@ -108,7 +107,7 @@ The model bench takes each block's energy from its supply current in block runs 
 | Leakage | 0.007 | 0.013 | uW |
 | Model power, alternating reads and writes at 50 MHz | 236 | 193 | uW |
 
-The transistor `power` bench reads cells that all hold 0, so every bit line discharges in every read: 268 uW at tt. The model's 236 uW is for half the bit lines, which is the mean over random data. The control block takes 1.48 pJ of a read and 2.77 pJ of a write, the columns 1.08 and 1.65 pJ, the column drivers 0.20 and 0.73 pJ and the replica 0.24 pJ in either (at tt). The replica discharges its bit line under every word line, in writes too, since its cells' `M8` cannot be cut from `QB` in the drawn cell.
+The transistor `power` bench alternates reads and writes over a new row each cycle. Every accessed word holds 0000 and every write stores 0000, so all 16 bit lines of the row fall in every cycle and no cell flips: 269 uW at tt (run I), with the decoder and muxes schematic. Writes that flip bits cost more. With every write flipping its four bits and every read discharging all 16 bit lines, the average power exceeds 300 uW, in runs with the decoder and muxes drawn made outside the project's benches; no bench of the project runs that data. The model's energies leave out the drawn decoder's and muxes' wire, and its 236 uW falls short of the transistors' power. The control block takes 1.48 pJ of a read and 2.77 pJ of a write, the columns 1.08 and 1.65 pJ, the column drivers 0.20 and 0.73 pJ and the replica 0.24 pJ in either (at tt, run G). The replica discharges its bit line under every word line, in writes too, since its cells' `M8` cannot be cut from `QB` in the drawn cell.
 
 ## Self-test controller
 

@@ -211,3 +211,9 @@ Not fixed: the present settings stay, since the ledger cannot hold the setting t
 With the decoder and the muxes drawn, their wire slows the read path: the `WL` rise by 16% and `RLAT` to `Q` by 17% at tt in their own benches, and `RLAT` and `RLATB` each carry about 24 fF of metal 3 across the four muxes against the 10 fF estimate. The core's bench, with every block but the control extracted, reads in 4.08 ns at ss at the macro's tolerances (run P17), where the macro's configuration, with the decoder and muxes schematic, gives 3.8 ns.
 
 Not fixed: the read access holds the specification's 6 ns with margin, and the stretch 4 ns is met only on the macro's configuration.
+
+## The documents gave the macro's configuration's figures as the part's
+
+The datasheet's tACC, the stretch read access marked met, the model's agreement and the standby current came from the macro's configuration, whose decoder and muxes are schematic without wire, and the datasheet called the model's power the mean over random data. Runs of the macro with the decoder and muxes extracted and with other data, made outside the project's runs, showed the drawn blocks slower and leakier, and power above 300 uW on data whose every write flips its bits. The drawn core reads in 4.08 ns at ss, against 3.82 ns on the macro's configuration (run I), and the `power` bench writes 0000 over 0000, so none of its writes flips a cell.
+
+Fix: the documents give the core's access as tACC, mark the stretch access missed on the core, and name the netlist and the data of the standby, power and model figures.
